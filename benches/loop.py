@@ -74,41 +74,42 @@ cclkn clkn 0 40f
 ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
 """
 
-    def oscillator_frequency(self, band, vctrl):
-        name = f"osc_b{band}_v{vctrl:.3f}".replace(".", "p")
-        waves = self.corner.run(name, self.oscillator_deck(band, vctrl), ["v(outp)", "v(outn)"], (OSC_STEP, 8e-9, OSC_STEP))
-        t, v = waves["time"], waves["v(outp)"] - waves["v(outn)"]
-        late = t > 4e-9
-        swing = np.ptp(v[late])
-        if swing < 0.2:
-            raise SimulationError(f"the oscillator on band {band} at vctrl {vctrl:.3f} V swings {swing:.3f} V: it did not start")
-        frequency = waveform.frequency(t[late], v[late], 0.0)
-        self.corner.note(f"band {band:2d} vctrl {vctrl:.3f} V: {frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
-        return frequency
+    def oscillator_frequencies(self, name, points):
+        """Frequency at each (band, vctrl) point, every point a transient of one ngspice run."""
+        vdd = self.vdd
+        cases = [{**{f"v_band{n}": vdd * level for n, level in enumerate(band_levels(band))}, "vvctrl": vctrl} for band, vctrl in points]
+        runs = self.corner.sweep(name, self.oscillator_deck(*points[0]), ["v(outp)", "v(outn)"], (OSC_STEP, 8e-9, OSC_STEP), cases)
+        found = []
+        for (band, vctrl), waves in zip(points, runs):
+            t, v = waves["time"], waves["v(outp)"] - waves["v(outn)"]
+            late = t > 4e-9
+            swing = np.ptp(v[late])
+            if swing < 0.2:
+                raise SimulationError(f"the oscillator on band {band} at vctrl {vctrl:.3f} V swings {swing:.3f} V: it did not start")
+            frequency = waveform.frequency(t[late], v[late], 0.0)
+            self.corner.note(f"band {band:2d} vctrl {vctrl:.3f} V: {frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
+            found.append(frequency)
+        return found
 
     def band_search(self):
-        # successive approximation at the preset, band code 0 being the fastest, then the nearer neighbour
+        # the logic's search on the table of every band at the preset: successive approximation, band code 0
+        # being the fastest, then the nearer of the final band and its neighbour across the target
         preset = self.vdd / 2
-        band, measured = 0, {}
+        table = self.oscillator_frequencies("bands", [(band, preset) for band in range(16)])
+        band = 0
         for bit in (3, 2, 1, 0):
-            trial = band | (1 << bit)
-            measured[trial] = self.oscillator_frequency(trial, preset)
-            if measured[trial] > FTARGET:
-                band = trial
-        if band not in measured:
-            measured[band] = self.oscillator_frequency(band, preset)
-        neighbour = band + 1 if measured[band] > FTARGET else band - 1
-        if 0 <= neighbour <= 15:
-            measured[neighbour] = self.oscillator_frequency(neighbour, preset)
-            if abs(measured[neighbour] - FTARGET) < abs(measured[band] - FTARGET):
-                band = neighbour
-        self.corner.note(f"band search ends on band {band} at {measured[band] / 1e9:.5f} GHz")
+            if table[band | (1 << bit)] > FTARGET:
+                band |= 1 << bit
+        neighbour = band + 1 if table[band] > FTARGET else band - 1
+        if 0 <= neighbour <= 15 and abs(table[neighbour] - FTARGET) < abs(table[band] - FTARGET):
+            band = neighbour
+        self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
     def fit_oscillator(self, band):
         low, high = self.window
         levels = np.linspace(low + 0.05, high - 0.05, 5)
-        freqs = np.array([self.oscillator_frequency(band, v) for v in levels])
+        freqs = np.array(self.oscillator_frequencies("tuning", [(band, v) for v in levels]))
         mid = self.vdd / 2
         kv2, kv1, f0 = np.polyfit(levels - mid, freqs, 2)
         residue = np.max(np.abs(np.polyval([kv2, kv1, f0], levels - mid) - freqs))
@@ -167,7 +168,7 @@ ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
         t = waves["time"]
         osc = waveform.crossings(t, waves["v(outp)"] - waves["v(outn)"], 0.0, "rise")
         fb = waveform.crossings(t, waves["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[fb > 6e-9]
+        fb = fb[(fb > 6e-9) & (fb < osc[-1])]
         if len(fb) < 2:
             raise SimulationError(f"the dividers gave {len(fb)} feedback edges after 6 ns: they do not divide")
         counts = [waveform.cycles_between(osc, a, b) for a, b in zip(fb[:-1], fb[1:])]
@@ -191,6 +192,8 @@ def settle(corner):
     dividers = loop.fit_dividers(band, loop.lock_vctrl(fit))
 
     # ref crosses vdd/2 about 25 ps into its edge; fb starts one step late
+    # The oscillator's start phase is free, so it alone places the first fb edge; the dividers' lag
+    # only shifts it and is kept for the record.
     step, first = 0.25e-9, 2e-9
     fb_first = first + 25e-12 + step
     phase0 = (-FTARGET * fb_first) % RATIO
@@ -210,15 +213,16 @@ xdmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xpfd ref fb up upb dn dnb phase_slip vdd 0 pfd
 xcp up upb dn dnb vctrl preset vc_low vc_high ib_cp vdd 0 cp
 xlf vctrl 0 lf
-xosc vctrl fb 0 osc_div fcentre={FTARGET} f0={fit['f0']} kv1={fit['kv1']} kv2={fit['kv2']} vmid={fit['vmid']} phase0={phase0 + dividers['lag']} vhigh={vdd} ratio={RATIO}
+xosc vctrl fb 0 osc_div fcentre={FTARGET} f0={fit['f0']} kv1={fit['kv1']} kv2={fit['kv2']} vmid={fit['vmid']} phase0={phase0} vhigh={vdd} ratio={RATIO}
 * varactor bias input and wire; fb wire
 cvctrl vctrl 0 20f
 cfb fb 0 15f
 cslip phase_slip 0 5f
-.ic v(vctrl)={vdd / 2} v(xlf.nz)={vdd / 2} v(xosc.dev)=0
+* the pfd starts idle, with neither pump switch on
+.ic v(vctrl)={vdd / 2} v(xlf.nz)={vdd / 2} v(xosc.dev)=0 v(xpfd.up_bar)={vdd} v(xpfd.dn_bar)={vdd}
 """
     stop = 3e-6
-    waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, 10e-12),
+    waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, 25e-12),
                        includes=[ROOT / "benches/behavioural/osc_div.sp"])
     return settle_figures(waves, vdd, stop)
 
@@ -292,7 +296,8 @@ xip {' '.join(ports)} proquad
 * logic inputs, estimated
 {loads}
 ikick 0 xip.xpll.outp pulse(0 5m 0 20p 20p 100p 1)
-.ic v(xip.xpll.vctrl)={vctrl} v(xip.xpll.xlf.nz)={vctrl}
+* the pfd starts idle, with neither pump switch on
+.ic v(xip.xpll.vctrl)={vctrl} v(xip.xpll.xlf.nz)={vctrl} v(xip.xpll.xpfd.up_bar)={vdd} v(xip.xpll.xpfd.dn_bar)={vdd}
 """
 
 

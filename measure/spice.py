@@ -34,13 +34,22 @@ class Corner:
 
     def run(self, name, body, probes, tran, includes=()):
         """One transient. tran is (step, stop, max step); returns the probes as waveforms."""
+        return self.sweep(name, body, probes, tran, [{}], includes)[0]
+
+    def sweep(self, name, body, probes, tran, cases, includes=()):
+        """One transient for each case, a case being the sources' DC values to set first, in one ngspice
+        run so that the kit's models load once."""
         step, stop, largest = tran
-        data = self.folder / f"{name}.txt"
-        data.unlink(missing_ok=True)
+        control = []
+        for number, case in enumerate(cases):
+            control += [f"alter {source} dc = {value:.6g}" for source, value in case.items()]
+            control += [f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}", f"wrdata {name}_{number}.txt {' '.join(probes)}", "destroy all"]
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in includes]
-        lines += [body, ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}", f"wrdata {data.name} {' '.join(probes)}", ".endc", ".end"]
+        lines += [body, ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        lines += control + [".endc", ".end"]
+        for number in range(len(cases)):
+            (self.folder / f"{name}_{number}.txt").unlink(missing_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
@@ -50,6 +59,6 @@ class Corner:
             reason = found.group(0).strip() if found else f"exit code {done.returncode}"
             raise SimulationError(f"ngspice run {name} failed ({reason}); see {name}.log")
         try:
-            return read_wrdata(data)
+            return [read_wrdata(self.folder / f"{name}_{number}.txt") for number in range(len(cases))]
         except MeasureError as error:
             raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None

@@ -39,6 +39,6 @@ cfb fb 0 5f
 .ic v(vctrl)={vdd/2} v(xlf.nz)={vdd/2} v(xosc.dev)=0
 .tran 5p 3u 0 20p uic
 .meas tran phase_error trig v(ref) val={vdd/2} rise=460 targ v(fb) val={vdd/2} rise=460
-.meas tran phase_error_ps param='phase_error*1e12'
+.meas tran phase_error_ps param='abs(phase_error)*1e12'
 .meas tran vctrl_end avg v(vctrl) from=2.8u to=2.9u
 .end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had no part in it and worked only from the
+specification and the plan. They worked concrete cases through it and kept only faults they could show.
+A second review of the plan and the specification, again by reading alone, added five cases (Q1 to Q5).
+Each case below names the test or run that covers it, or says plainly that none does yet.
+
+Severity is *serious* where the case breaks a binding row or the lock, *minor* otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The first filter (200 uA, 22 kOhm, 14 pF, 1 pF) gave 2.86 MHz of bandwidth at tt and 4.55 MHz at ss, and
+       52.9 deg of phase margin at ff.
+     - serious
+     - R1 15 kOhm, C1 39 pF, C2 1.6 pF. Icp is Vref over a res_high_po Rcp of R1's width, so Icp x R1 follows
+       only the supply.
+     - ``cp`` bench figure ``cp.icp_r1_v`` at every corner; rows bandwidth and phase_margin wait for the model
+   * - R2
+     - At ss a four-step search with 64-cycle windows can end one band beside the crossing, up to 58 MHz off,
+       outside the vctrl window.
+     - serious
+     - Longer count windows, a neighbour check, bands overlapping by about 40 %, vctrl window comparators.
+     - ``vco`` bench rows band_overlap, band_coverage_low and band_coverage_high; the comparators in the ``cp``
+       bench; the logic bench and cold_start wait for the logic and model
+   * - R3
+     - A loop pinned at a rail 7 to 20 MHz off passes a coarse frequency count, so lock asserts on a slipping clock.
+     - serious
+     - The pfd's lock sampler flags an up or dn pulse still high about 1 ns after its edge.
+     - ``pfd`` bench rows pfd_flag_lock, pfd_flag_late and pfd_flag_early; the logic case with vctrl at the
+       rail waits for the logic
+   * - R4
+     - A 6-bit count wraps or never ends when the amplified interval exceeds its span, and calibration takes the
+       wrong sign.
+     - serious
+     - 7-bit saturating counter with over-range, lead at half scale, done time-out in the logic.
+     - ``monitor`` bench figures ``monitor.over_pos`` and ``monitor.over_neg`` at plus and minus 40 ps; the
+       time-out case waits for the logic
+   * - R5
+     - The spacing budget summed to 2.25 ps at ss against 2 ps.
+     - serious
+     - 6-bit trims with a 0.25 ps LSB, taps sized for 0.14 ps sigma.
+     - ``quadconv`` bench figures for the trims' LSB and range; rows spacing_after_trim and duty_after_trim
+       wait for the quad bench
+   * - R6
+     - A rise-to-fall reading through an inverting branch carries a skew common to all phases, which moves duty
+       0.25 % for each picosecond.
+     - serious
+     - Each tap stage picks its edge by swapping its inputs, so both edges leave through the same gates.
+     - ``monitor`` bench figure ``monitor.fall_rise_offset_ps``
+   * - R7
+     - A whole transistor loop runs over two hours a corner.
+     - serious
+     - The specification's two runs: the settling run with a fitted behavioural oscillator and dividers, and
+       ten reference cycles on transistors alone.
+     - ``loop`` and ``loop10`` benches, rows lock_typical_* and lock10_typical_* (lock_corners_* and
+       lock10_corners_* at every corner)
+   * - R8
+     - A quad bench calibrated on a monitor transfer fitted elsewhere never sees its own taps' mismatch.
+     - serious
+     - Each mismatch sample simulates its own quad and taps.
+     - not built yet: the quad mismatch bench
+   * - R9
+     - Trap at 50 points a cycle reads an LC tank 0.13 % slow.
+     - minor
+     - The oscillator bench takes 100 points a cycle.
+     - ``vco`` bench (step printed as ``vco.step_ps``); unit test of the frequency measurement on a sine of
+       known frequency
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - Q1
+     - Taps that compare a phase with its complement cannot see a duty error that all four converters share.
+       With every high time at 194 ps all readings stay at 100 ps while duty is 48.5 %.
+     - serious
+     - Each tap compares its phase with one shared mid-supply reference, keeping the input swap.
+     - RESULT_Q1
+   * - Q2
+     - Nothing pairs a start edge with its own stop edge on running clocks. An untimed enable can take a stop
+       edge before the start edge and read about -400 ps on every repeat.
+     - serious
+     - mon_tap has an arm input retimed by the selected start phase.
+     - RESULT_Q2
+   * - Q3
+     - The lock sampler looked only 1 ns after the reference edge, so feedback up to about 5 ns early was never
+       flagged.
+     - serious
+     - dn is also sampled 1 ns after the feedback edge, and both flags make phase_slip.
+     - RESULT_Q3
+   * - Q4
+     - A part locked cold on a band 30 MHz from the preset drifts out of the vctrl window as it warms, and relocks.
+     - serious
+     - RESULT_Q4_FIX
+     - RESULT_Q4
+   * - Q5
+     - Calibration decides on single conversions, and the spacing budget has no monitor noise term.
+     - serious
+     - Average each reading over many conversions before a trim decision, and carry monitor noise in the budget.
+     - not built yet: spacing_cal, the noise budget and the quad bench
