@@ -275,7 +275,11 @@ def ip_deck(loop, band, vctrl, ref_delay):
     if ref_delay is None:
         reference = "vref ref_drv 0 0"
     else:
-        reference = f"vref ref_drv 0 pulse(0 {vdd} {ref_delay} 50p 50p {TREF / 2 - 50e-12} {TREF})"
+        # A pulse source stalled this run at one of its corners (time step too small), so the
+        # reference is a squared sine with no breakpoints: 50 ps edges, rising through vdd/2 at
+        # ref_delay and every period after it, low before.
+        reference = (f"bref ref_drv 0 v = {vdd / 2}*(1 + tanh(45*sin({2 * np.pi * FREF:.10e}*(time - {ref_delay:.6e}))))"
+                     f"*(time > {ref_delay - TREF / 2:.6e})")
     loads = "\n".join(f"c_{node} {node} 0 5f" for node in monitor_out + ["phase_slip", "vc_low", "vc_high"])
     lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty, "clk_i", "clk_q", "clk_ib", "clk_qb",
@@ -323,7 +327,7 @@ def ten(corner):
 
     # the reference leads the feedback by a small error, so the loop must speed up
     lead = 60e-12
-    ref_delay = fb[0] - lead - 25e-12
+    ref_delay = fb[0] - lead
     stop = ref_delay + 10.4 * TREF
     waves = corner.run("ten", ip_deck(loop, band, vctrl, ref_delay), probes, (OSC_STEP, stop, 2 * OSC_STEP), includes)
     figures = ten_figures(waves, vdd, slope)

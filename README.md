@@ -28,7 +28,8 @@ the reasons beside the devices. The top levels `spice/pll_top.sp` and `spice/pro
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by tools/results.py -->
+<!-- end of results -->
 
 ## Sign-off
 
