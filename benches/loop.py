@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Closed-loop benches: the settling run (loop) and the ten-cycle transistor run (loop10)."""
-
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -262,12 +261,13 @@ def main():
     except (SimulationError, waveform.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
-def ip_deck(loop, band, vctrl, ref_delay):
+def ip_deck(loop, band, vctrl, ref_delay, clamp=False):
     vdd = loop.vdd
     skew, duty = trim_ports()
     monitor_in = ["mon_arm", "mon_sel0", "mon_sel1", "mon_sel2", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(6)] + ["mon_bypass", "mon_rst"]
@@ -302,7 +302,7 @@ xip {' '.join(ports)} proquad
 ikick 0 xip.xpll.outp pulse(0 5m 0 20p 20p 100p 1)
 * the pfd starts idle, with neither pump switch on
 .ic v(xip.xpll.vctrl)={vctrl} v(xip.xpll.xlf.nz)={vctrl} v(xip.xpll.xpfd.up_bar)={vdd} v(xip.xpll.xpfd.dn_bar)={vdd}
-"""
+""" + (f"* vctrl held against the pump\nvclamp vctrl_hold 0 {vctrl}\nrclamp vctrl_hold xip.xpll.vctrl 1\n" if clamp else "")
 
 
 def ten(corner):
@@ -311,12 +311,18 @@ def ten(corner):
     band = loop.band_search()
     fit = loop.fit_oscillator(band)
     first_guess = loop.lock_vctrl(fit)
-    dividers = loop.fit_dividers(band, first_guess)
     slope = fit["kv1"] + 2 * fit["kv2"] * (first_guess - fit["vmid"])
-    vctrl = first_guess + (FTARGET - dividers["frequency"]) / slope
-    corner.note(f"ten-cycle run starts at vctrl {vctrl:.4f} V on band {band}, oscillator gain {slope / 1e6:.1f} MHz/V")
     includes = [ROOT / "spice/pll_top.sp", ROOT / "spice/proquad.sp"]
     probes = ["v(ref)", "v(xip.xpll.fb)", "v(xip.xpll.outp)", "v(xip.xpll.outn)", "v(xip.xpll.vctrl)", "v(xip.xpll.xlf.nz)"]
+
+    # The whole IP's oscillator runs a few MHz off the oscillator bench's, so it is read in place,
+    # with vctrl held, and vctrl is moved to the lock point before the run.
+    waves = corner.run("ten_clamped", ip_deck(loop, band, first_guess, None, clamp=True), probes, (OSC_STEP, 14e-9, 2 * OSC_STEP), includes)
+    t, tank = waves["time"], waves["v(xip.xpll.outp)"] - waves["v(xip.xpll.outn)"]
+    frequency = waveform.frequency(t[t > 6e-9], tank[t > 6e-9], 0.0)
+    vctrl = first_guess + (FTARGET - frequency) / slope
+    corner.note(f"whole IP at vctrl {first_guess:.4f} V runs at {frequency / 1e9:.5f} GHz")
+    corner.note(f"ten-cycle run starts at vctrl {vctrl:.4f} V on band {band}, oscillator gain {slope / 1e6:.1f} MHz/V")
 
     # where the first feedback edge falls with the reference held low
     waves = corner.run("ten_start", ip_deck(loop, band, vctrl, None), probes, (OSC_STEP, 9e-9, 2 * OSC_STEP), includes)
@@ -346,8 +352,10 @@ def ten_figures(waves, vdd, slope):
     if len(fb) != 11:
         raise SimulationError(f"{len(fb)} feedback edges beside eleven reference edges")
 
-    # whole oscillator cycles in each reference cycle and in each feedback cycle
-    counts = [np.count_nonzero((osc >= a) & (osc < b)) for edges in (ref, fb) for a, b in zip(edges[:-1], edges[1:])]
+    # Oscillator cycles in each reference cycle and in each feedback cycle, from the interpolated
+    # phase, to the nearest whole cycle. Counting edges inside each window instead reads 31 whenever a
+    # slightly slow oscillator's edge falls just outside it.
+    counts = [round(waveform.cycles_between(osc, a, b)) for edges in (ref, fb) for a, b in zip(edges[:-1], edges[1:])]
     errors = fb - ref
 
     # the integrating capacitor's voltage moves the oscillator towards the reference

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import csv
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -180,6 +181,7 @@ def main():
         "buffer_current_ma": max(current for _, current in currents) * 1e3,
         "buffer_swing_min_v": min(swings),
         "buffer_swing_max_v": max(swings),
+        "cpu_s": sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

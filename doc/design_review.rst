@@ -95,26 +95,81 @@ Second review
        With every high time at 194 ps all readings stay at 100 ps while duty is 48.5 %.
      - serious
      - Each tap compares its phase with one shared mid-supply reference, keeping the input swap.
-     - RESULT_Q1
+     - mon_tap's taps as built; the monitor bench's case with an equal duty error on every phase is not built
+       yet (listed as pending)
    * - Q2
      - Nothing pairs a start edge with its own stop edge on running clocks. An untimed enable can take a stop
        edge before the start edge and read about -400 ps on every repeat.
      - serious
      - mon_tap has an arm input retimed by the selected start phase.
-     - RESULT_Q2
+     - mon_tap's arm input as built; the bench on running clocks with the arm instant swept over 400 ps is not
+       built yet (listed as pending)
    * - Q3
      - The lock sampler looked only 1 ns after the reference edge, so feedback up to about 5 ns early was never
        flagged.
      - serious
      - dn is also sampled 1 ns after the feedback edge, and both flags make phase_slip.
-     - RESULT_Q3
+     - ``pfd`` bench rows slip_flag_early_3ns and slip_flag_late_3ns, with slip_flag_early and slip_flag_late at
+       1.5 ns, at every corner
    * - Q4
      - A part locked cold on a band 30 MHz from the preset drifts out of the vctrl window as it warms, and relocks.
      - serious
-     - RESULT_Q4_FIX
-     - RESULT_Q4
+     - None yet. A scratch run of the oscillator (tt, 1.80 V, band 6 held at 0.654 V, which gives 5.000 GHz at
+       -40 C) read 5.0002, 5.0108 and 5.0152 GHz at -40, 27 and 125 C. The drift is +15 MHz, the other way from
+       the case, and the loop would need vctrl 0.165 V lower, 90 mV above the window's edge. A lock point further
+       from the preset, up to half a band step, would leave almost nothing, so the case stays open.
+     - not built yet: a committed bench that holds one band from -40 to 125 C after a cold lock (listed as
+       pending)
    * - Q5
      - Calibration decides on single conversions, and the spacing budget has no monitor noise term.
      - serious
      - Average each reading over many conversions before a trim decision, and carry monitor noise in the budget.
      - not built yet: spacing_cal, the noise budget and the quad bench
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B1
+     - The preset cannot settle the filter within 1 us. C1 sits behind R1 (R1 x C1 is 0.59 us at tt and 0.76 us
+       at ss), so after 1 us of preset the C1 node reads 0.70 V at tt and 0.58 V at ss (``cp`` bench,
+       ``cp.preset_c1_v``), and vctrl falls back towards it on release.
+     - serious
+     - The sequencer must hold preset for about 4 us, which the cold-start budget must carry.
+     - ``cp`` bench figure ``cp.preset_c1_v``; the cold_start row waits for the logic and model
+   * - B2
+     - The pump's up and dn currents differ by 4 to 6 % at the window's ends (``cp.mismatch_pct`` at every
+       corner), from the sources' output conductance with no headroom for cascodes.
+     - minor
+     - None yet; 0.6 % at vdd/2. It moves the static phase offset and the spur, which the pfdcp bench will show.
+     - ``cp`` bench figure ``cp.mismatch_pct``; reference_spur waits for the pfdcp bench
+
+Plan changes
+------------
+
+Each change below was forced by a measured figure, or by a case above, and names the run that showed it.
+
+- quad gives div2 a CML pair, ``ical`` and ``icalb``, in place of the plan's ``ical`` and ``qcal``. The Q side's
+  matched load is a dummy inside the cell.
+- div2 runs at 1.0 mA, not 2 mA. Its clock pair is held at W = 3 um to keep the quad's loads equal, and at 0.4 to
+  0.5 mA a latch that size lost count at ss (``divider`` bench, ss, noted in the div2 failure note). tspc8 takes
+  48 uA against 0.5 mA.
+- The oscillator covers 4.62 to 5.40 GHz at tt (``vco`` bench, tt), narrower than the planned 4.50 to 5.50 GHz,
+  because the gain limit and the overlap target pull against each other. It still covers 4.95 to 5.05 GHz at every
+  corner.
+- R1 is 14.1 um of res_high_po 0.35 um, not 16 um: the kit's head resistance put 16 um at 16.9 kOhm (lf failure
+  note).
+- mon_tap compares each phase with a shared mid-supply reference (Q1) and has an arm input (Q2). Its chop swaps the
+  two internal paths after the crossbar and keeps the earlier edge on the start line, so both chop states read with
+  the same sign and their mean cancels the two lines' offsets. A chop that swapped start and stop ahead of mon_dly
+  would read minus the interval plus the delay, far out of range. The amplifier's and digitizer's own offsets cancel
+  in the calibration's mean nulling, as the plan already counts on.
+- The pump's preset also stops the pump currents, so a running pfd cannot drag vctrl off the preset level.

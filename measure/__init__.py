@@ -1,1 +1,0 @@
-"""Waveform measurements shared by the proquad benches."""

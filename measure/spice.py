@@ -1,5 +1,3 @@
-"""ngspice runs for the command benches, inside the folder that signoff gives each bench."""
-
 import os
 import re
 import subprocess

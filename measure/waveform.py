@@ -1,7 +1,3 @@
-"""Edge, frequency, duty and phase measurements on ngspice waveforms."""
-
-import math
-
 import numpy as np
 
 
@@ -113,7 +109,3 @@ def cycles_between(t_edges, start, stop):
         raise MeasureError("the edges do not span the interval")
     index = np.arange(len(t_edges), dtype=float)
     return float(np.interp(stop, t_edges, index) - np.interp(start, t_edges, index))
-
-
-def is_number(value):
-    return isinstance(value, (int, float)) and math.isfinite(value)

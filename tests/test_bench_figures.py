@@ -132,3 +132,12 @@ def test_ten_figures_without_enough_reference_edges_fail():
     waves["v(ref)"][waves["time"] > 5 * loop.TREF] = 0.0
     with pytest.raises(loop.SimulationError):
         loop.ten_figures(waves, 1.8, 88e6)
+
+
+def test_ten_figures_count_a_slightly_slow_oscillator_as_32():
+    # 0.2 % slow: 31.94 cycles a reference cycle, which edge counting in each window reads as 31 at times
+    assert loop.ten_figures(ten_waves(31.94, 60e-12, 2e-3), 1.8, 88e6)["count_error"] == 0
+
+
+def test_ten_figures_catch_one_cycle_too_many():
+    assert loop.ten_figures(ten_waves(33.0, 60e-12, 2e-3), 1.8, 88e6)["count_error"] == 1

@@ -1,5 +1,3 @@
-"""Writes the README's table of results from the last whole signoff run."""
-
 import csv
 import datetime
 import json
@@ -27,18 +25,19 @@ def limit(row):
     return (f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}") + unit
 
 
-def table():
-    report = json.loads((RUN / "report.json").read_text())
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+def table(run):
+    report = json.loads((run / "report.json").read_text())
+    status = {item["name"]: "pending" if item.get("pending") else item["status"] for item in report["checks"]["spec"]["items"]}
     values = {}
-    with open(RUN / "spec/values.csv") as stream:
+    with open(run / "spec/values.csv") as stream:
         for record in csv.DictReader(stream):
             values.setdefault(record["row"], {}).setdefault(record["where"].split("/")[0], []).append(float(record["value"]))
     corners = ["tt", "ss", "ff"]
-    stamp = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.timezone.utc)
+    stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     lines = [f"Figures from `signoff run signoff/proquad.toml` of {stamp:%Y-%m-%d %H:%M} UTC, verdict "
              f"{report['verdict']}, on schematic netlists with estimated wire loads (no block is drawn yet). "
-             "A blank cell is a corner that the row does not run or a run that gave no figure.", "",
+             "A blank cell is a corner that the row does not run or a run that gave no figure. "
+             "A pending row is listed, with its reason, in `signoff/pending`.", "",
              "| row | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|"]
     for row in rows():
         seen = values.get(row["name"], {})
@@ -54,11 +53,13 @@ def table():
 
 
 def main():
+    # the run's folder: build/signoff/proquad, or that of a clean clone's CI run
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
     readme = ROOT / "README.md"
     text = readme.read_text()
     if START not in text or END not in text:
         sys.exit("README.md has no results markers")
-    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{table()}\n{END}", text, flags=re.S)
+    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{table(run)}\n{END}", text, flags=re.S)
     readme.write_text(text)
 
 

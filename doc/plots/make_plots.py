@@ -1,7 +1,4 @@
-"""Tuning curves and the settling run's lock transient at tt, from the benches' own runs."""
-
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,24 +13,25 @@ sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
 
-CONFIG = "signoff/proquad.toml"
 OUT = ROOT / "doc/plots"
 
 
-def simulate(bench):
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, check=True)
-    return ROOT / f"build/signoff/proquad.sim.{bench}/spec/{bench}/tt"
+def run_folder(bench):
+    folder = ROOT / f"build/signoff/proquad/spec/{bench}/tt"
+    if not folder.is_dir():
+        raise SystemExit(f"no tt run of bench {bench} in build/signoff/proquad: run make signoff first")
+    return folder
 
 
 def tuning_curves():
-    folder = simulate("vco")
+    folder = run_folder("vco")
     with open(folder / "bands.csv") as stream:
         rows = list(csv.DictReader(stream))
     if not rows:
         raise SystemExit("the oscillator bench wrote no band table")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in sorted({int(row["band"]) for row in rows}):
-        points = sorted((float(row["vctrl_v"]), float(row["freq_ghz"])) for row in rows if int(row["band"]) == band)
+        points = sorted((float(row["vctrl_v"]), float(row["frequency_ghz"])) for row in rows if int(row["band"]) == band)
         axes.plot(*zip(*points), marker=".", linewidth=1, label=str(band))
     axes.axhspan(4.95, 5.05, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")
@@ -45,8 +43,8 @@ def tuning_curves():
 
 
 def lock_transient():
-    folder = simulate("loop")
-    waves = waveform.read_wrdata(folder / "settle.txt")
+    folder = run_folder("loop")
+    waves = waveform.read_wrdata(folder / "settle_0.txt")
     t = waves["time"]
     ref = waveform.crossings(t, waves["v(ref)"], 0.9, "rise")
     fb = waveform.crossings(t, waves["v(fb)"], 0.9, "rise")

@@ -29,6 +29,50 @@ the reasons beside the devices. The top levels `spice/pll_top.sp` and `spice/pro
 ## Results
 
 <!-- results: written by tools/results.py -->
+Figures from `signoff run signoff/proquad.toml` of 2026-12-20 10:40 UTC, verdict FAIL, on schematic netlists with estimated wire loads (no block is drawn yet). A blank cell is a corner that the row does not run or a run that gave no figure. A pending row is listed, with its reason, in `signoff/pending`.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| band_coverage_low | <= 4.95 GHz | 4.616 | 4.328 | 4.906 | pass |
+| band_coverage_high | >= 5.05 GHz | 5.404 | 5.098 | 5.745 | pass |
+| band_overlap | >= 0.25 band | 0.3855 | 0.3128 | 0.4217 | pass |
+| bandwidth | 1 to 3 MHz |  |  |  | pending |
+| phase_margin | >= 55 deg |  |  |  | pending |
+| cold_start | <= 25 us |  |  |  | pending |
+| jitter | <= 1.5 ps rms |  |  |  | pending |
+| jitter_stretch | <= 1.2 ps rms |  |  |  | not run (stretch) |
+| reference_spur | <= -40 dBc |  |  |  | pending |
+| spacing_after_trim | <= 2 ps |  |  |  | pending |
+| duty_after_trim | <= 0.75 % |  |  |  | pending |
+| monitor_accuracy | <= 1.5 ps |  |  |  | not run (stretch) |
+| power | <= 70 mW | 45.72 |  |  | pass |
+| lock_typical_phase | <= 30 ps | 13.72 |  |  | pass |
+| lock_typical_frequency | <= 20 ppm | 0.2942 |  |  | pass |
+| lock_corners_phase | <= 30 ps | 13.72 | 18.61 | 15.27 | pass |
+| lock_corners_frequency | <= 20 ppm | 0.2942 | 3.164 | 0.03077 | pass |
+| lock10_typical_count | <= 0 cycles | 0 |  |  | pass |
+| lock10_typical_correction | >= 1 | 1 |  |  | pass |
+| lock10_corners_count | <= 0 cycles | 0 | 0 | 1 | fail |
+| lock10_corners_correction | >= 1 | 1 | 1 | 1 | pass |
+| model_agreement | <= 20 % |  |  |  | pending |
+| logic_bench | <= 0 |  |  |  | pending |
+| logic_cases | >= 6 |  |  |  | pending |
+| logic_reset | <= 0 |  |  |  | pending |
+| slack_slow | >= 0 ns |  |  |  | pending |
+| slack_fast | >= 0 ns |  |  |  | pending |
+| route_violations | <= 0 |  |  |  | pending |
+| pump_icp_r1 | 2.7 to 3.3 V | 2.977 | 2.85 | 3.124 | pass |
+| window_low_below | >= 1 | 1 | 1 | 1 | pass |
+| window_low_inside | <= 0 | 0 | 0 | 0 | pass |
+| window_high_above | >= 1 | 1 | 1 | 1 | pass |
+| window_high_inside | <= 0 | 0 | 0 | 0 | pass |
+| slip_flag_in_lock | <= 0 | 0 | 0 | 0 | pass |
+| slip_flag_late | >= 1 | 1 | 1 | 1 | pass |
+| slip_flag_early | >= 1 | 1 | 1 | 1 | pass |
+| slip_flag_early_3ns | >= 1 | 1 | 1 | 1 | pass |
+| slip_flag_late_3ns | >= 1 | 1 | 1 | 1 | pass |
+| behavioural_lock | <= 30 ps | 1.447 | 6.745 | 3.654 | pass |
+| divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | fail |
 <!-- end of results -->
 
 ## Sign-off
@@ -52,7 +96,28 @@ Python 3 with numpy and pytest, and GNU make.
 
 ## Benches
 
-BENCH_TABLE
+Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
+(1.89 V, -40 C, passives low). CPU times are per corner, from the run named in the last column.
+
+| bench | what it runs | CPU tt / ss / ff | run |
+|---|---|---|---|
+| vco | vco, coil and vcobuf, 16 bands with vctrl stepped through the window, 100 points a cycle | CPU_VCO | CPU_VCO_RUN |
+| pfd | pfd with the pump's switch loads: in lock, and feedback 1.5 ns and 3 ns late and early | 60 s / 49 s / 51 s | `signoff sim ... pfd` while designing |
+| cp | bias, cp and lf: pump currents over the window, Icp x R1, preset, window flags | 11 s / 10 s / 12 s | `signoff sim ... cp` while designing |
+| divider | div2 into tspc8 from a 2.5 GHz CML clock: ratio, delay, currents | 59 s / 41 s / 65 s | `signoff sim ... divider` while designing |
+| quadconv | quad at the lane loads with every trim at code 32: intervals, duty, trim steps | 67 s / 52 s / 65 s | `signoff sim ... quadconv` while designing |
+| monitor | the transistor monitor driven by edges: gain, LSB, readings in both chop states, over-range | CPU_MON | CPU_MON_RUN |
+| power | the whole IP at tt with the monitor idle, 20 ns | CPU_POWER | CPU_POWER_RUN |
+| loop | band search and fit on the transistor oscillator and dividers, then the settling run: transistor pfd, cp, lf and bias with the fitted behavioural oscillator and dividers, 0.25 ns step, 3 us | CPU_LOOP | CPU_LOOP_RUN |
+| loop10 | the same fit, then the whole IP on transistors, started near lock with feedback 60 ps late, ten reference cycles | CPU_LOOP10 | CPU_LOOP10_RUN |
+| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 3 s at tt | `signoff sim ... behavioural` |
+
+The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
+swapped in with an ideal pump (`benches/behavioural/loop_pfd.sp`: 19.1 ps phase error after 1.5 us at tt, from
+`signoff sim signoff/proquad.toml behavioural_pfd --corner tt`), then the transistor pump and bias, which is the
+settling run of `loop`. The behavioural oscillator and dividers (`benches/behavioural/osc_div.sp`) stay as the
+models that `loop` fits at each corner.
+
 
 ## Documents
 
