@@ -152,6 +152,15 @@ Found while building
      - None yet; 0.6 % at vdd/2. It moves the static phase offset and the spur, which the pfdcp bench will show.
      - ``cp`` bench figure ``cp.mismatch_pct``; reference_spur waits for the pfdcp bench
 
+   * - B3
+     - The whole IP's oscillator runs slower than the oscillator bench's at the same band and vctrl: 13.6 MHz at ff
+       (4.986 against 5.000 GHz at 1.106 V, band 14) in ``loop10``'s in-place reading. The oscillator bench loads
+       vcobuf with 40 fF a side, while the quad's AC-coupled clock inputs are about 70 to 80 fF a side by estimate.
+     - minor
+     - ``loop10`` reads the oscillator in place, with vctrl held, before its run. The oscillator bench's load is
+       to be raised to the quad's own input, which moves the band table by about 0.3 %.
+     - ``loop10`` log line "whole IP at vctrl ... runs at ..." at every corner; band_coverage rows
+
 Plan changes
 ------------
 
