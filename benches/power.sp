@@ -2,7 +2,7 @@
 .include ../spice/pll_top.sp
 .include ../spice/proquad.sp
 
-* band 7 sits near the middle of the range at every corner
+* band 7 holds 5.0 GHz at tt
 vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg

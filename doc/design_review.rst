@@ -45,8 +45,9 @@ First review
        wrong sign.
      - serious
      - 7-bit saturating counter with over-range, lead at half scale, done time-out in the logic.
-     - ``monitor`` bench figures ``monitor.over_pos`` and ``monitor.over_neg`` at plus and minus 40 ps; the
-       time-out case waits for the logic
+     - ``monitor`` bench rows monitor_over_range_high and monitor_over_range_low at plus and minus 40 ps, not met
+       yet (over_pos 0 at tt and ff, over_neg 0 at tt and 1 at ff, no figure at ss, CI run of 2026-12-20
+       11:51 UTC) and listed as pending; the time-out case waits for the logic
    * - R5
      - The spacing budget summed to 2.25 ps at ss against 2 ps.
      - serious
@@ -58,7 +59,8 @@ First review
        0.25 % for each picosecond.
      - serious
      - Each tap stage picks its edge by swapping its inputs, so both edges leave through the same gates.
-     - ``monitor`` bench figure ``monitor.fall_rise_offset_ps``
+     - ``monitor`` bench figure ``monitor.fall_rise_offset_ps``: 56 ps at tt and 31 ps at ff in the same run, far
+       from the 0.2 ps that the budget allows, so the tap stage is not yet symmetric (listed as pending)
    * - R7
      - A whole transistor loop runs over two hours a corner.
      - serious

@@ -29,7 +29,7 @@ the reasons beside the devices. The top levels `spice/pll_top.sp` and `spice/pro
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` of 2026-12-20 10:40 UTC, verdict FAIL, on schematic netlists with estimated wire loads (no block is drawn yet). A blank cell is a corner that the row does not run or a run that gave no figure. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` of 2026-12-20 11:51 UTC, verdict OPEN, on schematic netlists with estimated wire loads (no block is drawn yet). A blank cell is a corner that the row does not run or a run that gave no figure. A pending row is listed, with its reason, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -45,14 +45,14 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 10:40 UTC, verdict
 | spacing_after_trim | <= 2 ps |  |  |  | pending |
 | duty_after_trim | <= 0.75 % |  |  |  | pending |
 | monitor_accuracy | <= 1.5 ps |  |  |  | not run (stretch) |
-| power | <= 70 mW | 45.72 |  |  | pass |
+| power | <= 70 mW | 45.87 |  |  | pass |
 | lock_typical_phase | <= 30 ps | 13.72 |  |  | pass |
 | lock_typical_frequency | <= 20 ppm | 0.2942 |  |  | pass |
 | lock_corners_phase | <= 30 ps | 13.72 | 18.61 | 15.27 | pass |
 | lock_corners_frequency | <= 20 ppm | 0.2942 | 3.164 | 0.03077 | pass |
 | lock10_typical_count | <= 0 cycles | 0 |  |  | pass |
 | lock10_typical_correction | >= 1 | 1 |  |  | pass |
-| lock10_corners_count | <= 0 cycles | 0 | 0 | 1 | fail |
+| lock10_corners_count | <= 0 cycles | 0 | 0 | 0 | pass |
 | lock10_corners_correction | >= 1 | 1 | 1 | 1 | pass |
 | model_agreement | <= 20 % |  |  |  | pending |
 | logic_bench | <= 0 |  |  |  | pending |
@@ -72,8 +72,26 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 10:40 UTC, verdict
 | slip_flag_early_3ns | >= 1 | 1 | 1 | 1 | pass |
 | slip_flag_late_3ns | >= 1 | 1 | 1 | 1 | pass |
 | behavioural_lock | <= 30 ps | 1.447 | 6.745 | 3.654 | pass |
-| divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | fail |
+| divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | pass |
+| monitor_over_range_high | >= 1 |  |  |  | pending |
+| monitor_over_range_low | >= 1 |  |  |  | pending |
 <!-- end of results -->
+
+The closed loop is judged by two runs at each corner, since one transistor run from a phase step to lock would
+take hours. The settling run (`loop`) fits the behavioural oscillator and dividers to the transistor oscillator and
+dividers of that corner, closes the loop through the transistor pfd, cp, lf and bias, and steps the phase by
+0.25 ns from the preset band and vctrl. The ten-cycle run (`loop10`) runs the whole IP on transistors, monitor idle,
+for ten reference cycles, starting at the lock vctrl read in place with feedback 60 ps late. Every figure is measured
+from the waveforms. The plots below come from the same tt runs as the table (`make plots`). In that run the ten-cycle run's phase
+error went from 60 ps to 37 ps at tt, 62 ps at ss and 23 ps at ff, with 32 oscillator cycles in every reference cycle.
+The whole CI run took 29 minutes on 8 cores.
+
+![Oscillator bands at tt](doc/plots/tuning_tt.png)
+![Settling run at tt](doc/plots/lock_tt.png)
+
+The monitor is a first cut that does not read correctly yet: its rise-to-fall path is about 56 ps slower than the
+rise-to-rise path at tt, its over-range is right at -40 ps only at ff, and at ss the bench stops with no figure. Its rows stand in `signoff/pending` with
+their figures.
 
 ## Sign-off
 
@@ -101,15 +119,15 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | vco, coil and vcobuf, 16 bands with vctrl stepped through the window, 100 points a cycle | CPU_VCO | CPU_VCO_RUN |
+| vco | vco, coil and vcobuf, 16 bands with vctrl stepped through the window, 100 points a cycle | 314 s / 279 s / 294 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
 | pfd | pfd with the pump's switch loads: in lock, and feedback 1.5 ns and 3 ns late and early | 60 s / 49 s / 51 s | `signoff sim ... pfd` while designing |
 | cp | bias, cp and lf: pump currents over the window, Icp x R1, preset, window flags | 11 s / 10 s / 12 s | `signoff sim ... cp` while designing |
 | divider | div2 into tspc8 from a 2.5 GHz CML clock: ratio, delay, currents | 59 s / 41 s / 65 s | `signoff sim ... divider` while designing |
 | quadconv | quad at the lane loads with every trim at code 32: intervals, duty, trim steps | 67 s / 52 s / 65 s | `signoff sim ... quadconv` while designing |
-| monitor | the transistor monitor driven by edges: gain, LSB, readings in both chop states, over-range | CPU_MON | CPU_MON_RUN |
-| power | the whole IP at tt with the monitor idle, 20 ns | CPU_POWER | CPU_POWER_RUN |
-| loop | band search and fit on the transistor oscillator and dividers, then the settling run: transistor pfd, cp, lf and bias with the fitted behavioural oscillator and dividers, 0.25 ns step, 3 us | CPU_LOOP | CPU_LOOP_RUN |
-| loop10 | the same fit, then the whole IP on transistors, started near lock with feedback 60 ps late, ten reference cycles | CPU_LOOP10 | CPU_LOOP10_RUN |
+| monitor | the transistor monitor driven by edges: gain, LSB, readings in both chop states, over-range | 858 s / stops with no figure / 605 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
+| power | the whole IP at tt with the monitor idle, 20 ns | 234 s (analysis) | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
+| loop | band search and fit on the transistor oscillator and dividers, then the settling run: transistor pfd, cp, lf and bias with the fitted behavioural oscillator and dividers, 0.25 ns step, 3 us | 1226 s / 1254 s / 1299 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
+| loop10 | the same fit, then the whole IP on transistors, started near lock with feedback 60 ps late, ten reference cycles | 1252 s / 1230 s / 1395 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 3 s at tt | `signoff sim ... behavioural` |
 
 The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
