@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.spice import FAILURE, Corner, SimulationError  # noqa: E402
-from measure.waveform import MeasureError, crossings, read_wrdata  # noqa: E402
+from measure.spice import Corner, SimulationError  # noqa: E402
+from measure.waveform import MeasureError, crossings  # noqa: E402
 
 # Each reading is simulated in two parts to keep the bench near 12 CPU minutes. The front end
 # (mon_tap, mon_dly, mon_ta) runs from the four phases until the amplified edges leave mon_ta,
@@ -41,26 +40,12 @@ class Bench:
         self.cpu = 0.0
 
     def run(self, name, body, probes, stop, largest, stops=()):
-        data = self.folder / f"{name}.txt"
-        data.unlink(missing_ok=True)
-        lines = [f"* {name}", f'.include "{self.corner.header}"', f'.include "{self.corner.netlist}"', body,
-                 ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        lines += [f"stop when {condition}" for condition in stops]
-        lines += [f"tran 1p {stop:.6g} 0 {largest:.6g}", f"wrdata {data.name} {' '.join(probes)}", ".endc", ".end"]
-        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         before = os.times()
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        self.cpu += after.children_user - before.children_user + after.children_system - before.children_system
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        found = FAILURE.search(done.stdout + done.stderr)
-        if done.returncode or found:
-            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-            raise SimulationError(f"ngspice run {name} failed ({reason}); see {name}.log")
         try:
-            return read_wrdata(data)
-        except MeasureError as problem:
-            raise SimulationError(f"ngspice run {name} wrote no usable waveform: {problem}") from None
+            return self.corner.run(name, body, probes, (1e-12, stop, largest), stops=stops)
+        finally:
+            after = os.times()
+            self.cpu += after.children_user - before.children_user + after.children_system - before.children_system
 
     # PHASES AND CONTROLS
 

@@ -30,15 +30,15 @@ class Corner:
         self.log.write(text + "\n")
         self.log.flush()
 
-    def run(self, name, body, probes, tran, includes=()):
+    def run(self, name, body, probes, tran, includes=(), stops=()):
         """One transient. tran is (step, stop, max step); returns the probes as waveforms."""
-        return self.sweep(name, body, probes, tran, [{}], includes)[0]
+        return self.sweep(name, body, probes, tran, [{}], includes, stops)[0]
 
-    def sweep(self, name, body, probes, tran, cases, includes=()):
+    def sweep(self, name, body, probes, tran, cases, includes=(), stops=()):
         """One transient for each case, a case being the sources' DC values to set first, in one ngspice
         run so that the kit's models load once."""
         step, stop, largest = tran
-        control = []
+        control = [f"stop when {condition}" for condition in stops]
         for number, case in enumerate(cases):
             control += [f"alter {source} dc = {value:.6g}" for source, value in case.items()]
             control += [f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}", f"wrdata {name}_{number}.txt {' '.join(probes)}", "destroy all"]
