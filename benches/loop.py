@@ -270,7 +270,7 @@ def main():
 def ip_deck(loop, band, vctrl, ref_delay, clamp=False):
     vdd = loop.vdd
     skew, duty = trim_ports()
-    monitor_in = ["mon_arm", "mon_sel0", "mon_sel1", "mon_sel2", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(6)] + ["mon_bypass", "mon_rst"]
+    monitor_in = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(7)] + ["mon_bypass", "mon_rst"]
     monitor_out = [f"mon_count{n}" for n in range(7)] + ["mon_over", "mon_done", "mon_slow_div", "mon_fast_div"]
     if ref_delay is None:
         reference = "vref ref_drv 0 0"
@@ -285,7 +285,7 @@ def ip_deck(loop, band, vctrl, ref_delay, clamp=False):
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty, "clk_i", "clk_q", "clk_ib", "clk_qb",
              "phase_slip", "vc_low", "vc_high", *monitor_in, *monitor_out, "vdd", "0"]
     # monitor idle: disarmed, digitizer held in reset
-    idle = [0] * 13 + [1]
+    idle = [0] * 14 + [1]
     return f"""vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg

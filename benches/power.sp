@@ -120,14 +120,14 @@ v_duty_qb5 duty_qb5_drv 0 {vdd}
 r_duty_qb5 duty_qb5_drv duty_qb5 1k
 
 * MONITOR IDLE
+v_mon_en mon_en_drv 0 {0}
+r_mon_en mon_en_drv mon_en 1k
 v_mon_arm mon_arm_drv 0 {0}
 r_mon_arm mon_arm_drv mon_arm 1k
 v_mon_sel0 mon_sel0_drv 0 {0}
 r_mon_sel0 mon_sel0_drv mon_sel0 1k
 v_mon_sel1 mon_sel1_drv 0 {0}
 r_mon_sel1 mon_sel1_drv mon_sel1 1k
-v_mon_sel2 mon_sel2_drv 0 {0}
-r_mon_sel2 mon_sel2_drv mon_sel2 1k
 v_mon_pol mon_pol_drv 0 {0}
 r_mon_pol mon_pol_drv mon_pol 1k
 v_mon_chop mon_chop_drv 0 {0}
@@ -144,6 +144,8 @@ v_mon_code4 mon_code4_drv 0 {0}
 r_mon_code4 mon_code4_drv mon_code4 1k
 v_mon_code5 mon_code5_drv 0 {0}
 r_mon_code5 mon_code5_drv mon_code5 1k
+v_mon_code6 mon_code6_drv 0 {0}
+r_mon_code6 mon_code6_drv mon_code6 1k
 v_mon_bypass mon_bypass_drv 0 {0}
 r_mon_bypass mon_bypass_drv mon_bypass 1k
 v_mon_rst mon_rst_drv 0 {vdd}
@@ -154,8 +156,8 @@ xip ref iref en preset band0 band1 band2 band3 skew_i0 skew_i1 skew_i2 skew_i3 s
 + skew_qb0 skew_qb1 skew_qb2 skew_qb3 skew_qb4 skew_qb5 duty_i0 duty_i1 duty_i2 duty_i3 duty_i4
 + duty_i5 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5 duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4
 + duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4 duty_qb5 clk_i clk_q clk_ib clk_qb phase_slip
-+ vc_low vc_high mon_arm mon_sel0 mon_sel1 mon_sel2 mon_pol mon_chop mon_code0 mon_code1 mon_code2
-+ mon_code3 mon_code4 mon_code5 mon_bypass mon_rst mon_count0 mon_count1 mon_count2 mon_count3
++ vc_low vc_high mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2
++ mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_rst mon_count0 mon_count1 mon_count2 mon_count3
 + mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdd 0 proquad
 
 * LOADS

@@ -6,7 +6,7 @@
 + duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4 duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4
 + duty_qb5
 + clk_i clk_q clk_ib clk_qb phase_slip vc_low vc_high
-+ mon_arm mon_sel0 mon_sel1 mon_sel2 mon_pol mon_chop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_bypass mon_rst
++ mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_rst
 + mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa
 
 xpll ref iref en preset band0 band1 band2 band3
@@ -19,7 +19,7 @@ xpll ref iref en preset band0 band1 band2 band3
 + clk_i clk_q clk_ib clk_qb phase_slip vc_low vc_high vdda vssa pll_top
 
 * SPACING MONITOR
-xtap clk_i clk_q clk_ib clk_qb mon_arm mon_sel0 mon_sel1 mon_sel2 mon_pol mon_chop start stop vdda vssa mon_tap
+xtap clk_i clk_q clk_ib clk_qb mon_arm mon_sel0 mon_sel1 mon_sel1 mon_pol mon_chop start stop vdda vssa mon_tap
 xdly start start_late mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 vdda vssa mon_dly
 xta start_late stop amp_start amp_stop mon_bypass vdda vssa mon_ta
 xvro amp_start amp_stop mon_rst mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa mon_vro
