@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had no part in it and worked only from the
-specification and the plan. They worked concrete cases through it and kept only faults they could show.
-A second review of the plan and the specification, again by reading alone, added five cases (Q1 to Q5).
-Each case below names the test or run that covers it, or says plainly that none does yet.
-
+Each case below is a concrete way in which proquad fails, or as planned would have failed, a binding row or the
+lock. Every row gives the fix and the test or run that covers the case, or says plainly that none does yet.
 Severity is *serious* where the case breaks a binding row or the lock, *minor* otherwise.
 
-First review
-------------
+Cases in the plan
+-----------------
+
+These cases were found before design work began, by working concrete cases through the specification and the
+plan, by reading and arithmetic alone.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ First review
      - A loop pinned at a rail 7 to 20 MHz off passes a coarse frequency count, so lock asserts on a slipping clock.
      - serious
      - The pfd's lock sampler flags an up or dn pulse still high about 1 ns after its edge.
-     - ``pfd`` bench rows pfd_flag_lock, pfd_flag_late and pfd_flag_early; the logic case with vctrl at the
+     - ``pfd`` bench rows slip_flag_in_lock, slip_flag_late and slip_flag_early; the logic case with vctrl at the
        rail waits for the logic
    * - R4
      - A 6-bit count wraps or never ends when the amplified interval exceeds its span, and calibration takes the
@@ -80,8 +80,10 @@ First review
      - ``vco`` bench (step printed as ``vco.step_ps``); unit test of the frequency measurement on a sine of
        known frequency
 
-Second review
--------------
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, again by reading alone, added five cases.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +165,147 @@ Found while building
        to be raised to the quad's own input, which moves the band table by about 0.3 %.
      - ``loop10`` log line "whole IP at vctrl ... runs at ..." at every corner; band_coverage rows
 
+Review of the first loop
+------------------------
+
+The review of the first loop was a reading of the netlists and benches, with a few short simulations, and a
+reading of the waveforms of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - mon_tap's tap stages do not switch like comparators. Phase to line takes 365 to 412 ps, their low level
+       sits at 0.41 to 0.58 V against a NAND trip near 0.8 V, and the lines toggle 1.8 to 3.1 ns after arm.
+     - serious
+     - Planned: a fast differential comparator per phase against one shared mid-supply reference, biased only
+       while armed, whose inputs are swapped to pick the edge.
+     - not built yet
+   * - D2
+     - Edge pairing races the lines. With Q 40 ps late the monitor reads 519 to 528 ps against a true 140 ps,
+       and a rise-to-fall case reads -249 ps, timed from the previous period's stop edge.
+     - serious
+     - Planned: arm retimed by full-swing flip-flops on the selected start phase's falling edge, so that a
+       reading pairs the start edge with the stop edge that follows it in the same period.
+     - not built yet
+   * - D3
+     - The chop exchanges two lines after the taps, so every per-phase and rise-to-fall offset stays in both
+       chop states. I-Q and Ib-Qb differ by 4.9 ps at tt and 9.7 ps at ff for a true 3 ps.
+     - serious
+     - Planned: the chop changes the sign of the time difference at the amplifier's input, and where it swaps a
+       comparator's inputs it inverts that comparator's output too, so both states time the same edges.
+     - not built yet
+   * - D4
+     - The time amplifier's gain comes from its NOR delay, 5.6 near zero falling to 2.9 at plus and minus 40 ps.
+     - serious
+     - Planned: a gain set by a current or size ratio of like devices, with a latency under 1 ns.
+     - not built yet
+   * - D5
+     - The vernier step (1.7 ps, 0.43 % of the period) is below the rings' mismatch (about 3 ps sigma), and the
+       count wraps before it saturates.
+     - serious
+     - Planned: a step of at least four sigma of the rings' mismatch, about 1 ps at the amplifier's input, with
+       averaging that dithers the delay code, and a count that saturates with over-range of the right sign.
+     - not built yet
+   * - D6
+     - mon_dly needs code 58 of 63 at ff and overshoots at code 8 at ss, with uneven steps of 0.74 to 1.01 ps.
+     - serious
+     - Planned: a range that covers a quarter interval plus the path offsets at every corner, with a coarse bit.
+     - not built yet
+   * - D7
+     - The ten-cycle run does not start in lock, and its pass figures cannot fail on a loop that does not
+       correct. The oscillator ran 440 to 590 ppm off during the run, at ss the phase error grew from 59.8 to
+       61.8 ps with correction_ok still 1, and ref carried a runt.
+     - serious
+     - Planned: the run starts with the IP's own oscillator settled in place within 20 ppm, the reference 60 ps
+       ahead of the settled feedback edges and a clean first reference edge, and it passes only when the
+       phase error shrinks by at least half of what the linear loop predicts from the measured pump current,
+       filter and oscillator gain.
+     - not built yet
+   * - D8
+     - The oscillator bench and the settling run's fit load vcobuf with 40 fF and feed it ideal bias, so the
+       whole IP runs 11.7, 11.9 and 13.6 MHz slower in place at tt, ss and ff. The settling run locks at
+       0.960 V where the IP needs 1.093 V at tt, and the divider "lag" in the fit fits nothing.
+     - serious
+     - Planned: the oscillator bench loads vcobuf with the quad and dividers themselves and takes its bias from
+       bias.sp, and the settling run's fit follows that bench.
+     - not built yet
+   * - D10
+     - The pfd bench loads up and dn with 10 fF against the pump's 20 and 12 fF. At ss dn rises 9 ps before upb
+       falls, which nets -1.19 uA and about 47 ps of static phase offset, and the settling run's errors at tt,
+       ss and ff (13.7, 18.6 and 15.3 ps) all have one sign.
+     - serious
+     - Planned: the pfd bench loads up, upb, dn and dnb with the pump's own switches.
+     - not built yet
+   * - D11
+     - Comments state wrong values: the oscillator's tail, vcobuf's tail and the varactor ladder's current, the
+       ss temperature in cp.sp, the switch gate and the shortest pulse in pfd.sp, and ib_mon, which drives
+       nothing.
+     - minor
+     - vco.sp and vcobuf.sp give each mirror's ratio and its current at tt. The oscillator's tail is 5.8 mA,
+       since its 5x mirror runs in triode at 86 uA, against 7.1 mA from the ratios. vcobuf's tail is 4.1 mA
+       against 3.6 mA from its ratio. The ladder carries 100 uA, as its comment said. cp.sp, pfd.sp and ib_mon:
+       planned correction from their netlists.
+     - A 20 ns transient of vco, coil and vcobuf at tt, with 20 uA into both bias inputs, band 0 and vctrl
+       0.9 V (a run while designing, not committed). For cp.sp, pfd.sp and ib_mon: not built yet.
+   * - D12
+     - tools/results.py showed the value of largest magnitude at each corner, which is the best and not the
+       worst figure of a row with a minimum, and it left a row blank at every corner when one corner's run gave
+       no figure (the monitor's over-range rows at tt and ff). The unit tests passed with the settling run's
+       worst phase error taken as the first error or the mean, and with a wrong phase-error window. This
+       document cited rows ``pfd_flag_*`` that do not exist.
+     - minor
+     - results.py shows the worst figure for each row's limit (for a row with both, the one furthest outside
+       or nearest a bound), marks with ``*`` a figure that the bench printed for a row that has no value, and
+       stops on a missing or garbled report.json or values.csv. Unit cases with unequal values and known
+       answers cover the settling run's worst phase error, duty on both sides of 50 % and the phase-error
+       window. R3 names the pfd bench's rows as they are.
+     - Unit tests test_results.py, test_settle_figures_take_the_worst_of_unequal_errors,
+       test_duty_on_either_side_of_half, test_duty_of_a_clock_that_starts_high and the two
+       test_phase_error_window tests. Each fails when its slip is planted in a copy of the project.
+   * - D13
+     - ``make loop`` exits 1 on a clean clone, so the ten-cycle run never starts.
+     - minor
+     - Planned: the ten-cycle run starts whatever the settling run's verdict, and the target fails only after
+       both have run.
+     - not built yet
+   * - D14
+     - The product cell carries an 11 fF nudge capacitor on icalb.
+     - minor
+     - Planned: the nudge is removed, and ical and icalb are balanced by construction.
+     - not built yet
+   * - D15
+     - The Q and Qb dummy load has 30 % less gate capacitance than div2's input, which gives about 1 ps of I-Q
+       skew.
+     - serious
+     - Planned: a dummy that copies div2's input stage.
+     - not built yet
+   * - D16
+     - With every trim at code 32 the duty is 48.9, 52.9 and 48.1 % at tt, ss and ff. At ss the duty trim
+       reaches 13.5 ps against an 11.5 ps offset, and the skew and duty LSBs are 0.6 and 0.9 ps against the
+       0.4 ps planned at ss (R5).
+     - serious
+     - Planned: duty near 50 % at code 32 at every corner, and trims sized for the planned LSB with reach over
+       the offset plus mismatch.
+     - not built yet
+   * - D17
+     - The divider bench never checks that fb toggles, nor that the divider stays still at ff with its input
+       removed.
+     - minor
+     - Planned: divider bench figures for fb's toggle and for self-oscillation at ff with the input removed.
+     - not built yet
+
+Review of the rebuilt monitor
+-----------------------------
+
+The monitor's design was reviewed by reading before it was built.
+
 Plan changes
 ------------
 
@@ -183,4 +326,6 @@ Each change below was forced by a measured figure, or by a case above, and names
   the same sign and their mean cancels the two lines' offsets. A chop that swapped start and stop ahead of mon_dly
   would read minus the interval plus the delay, far out of range. The amplifier's and digitizer's own offsets cancel
   in the calibration's mean nulling, as the plan already counts on.
+  The review of the first loop (D3) showed that this chop leaves every per-phase and rise-to-fall offset in place,
+  and the plan now changes the sign of the time difference at the amplifier's input instead.
 - The pump's preset also stops the pump currents, so a running pfd cannot drag vctrl off the preset level.

@@ -1,12 +1,14 @@
 .subckt vco outp outn ct vctrl band0 band1 band2 band3 en ibias vdd vss
 
 * BIAS
+* The small pfet diode needs 1.5 V of gate drive, which leaves the 5x mirror in triode at 86 uA,
+* so the 71x source gives 5.8 mA at tt and not the 7.1 mA of the ratios.
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA diode
-xmmirror mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 100 uA, 5x
+xmmirror mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 5x, 86 uA at tt
 xmenable pgate en mirror vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; en low opens the mirror
-xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 uA
+xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 86 uA at tt
 xmpoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; en low turns the source off
-xmsource ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=284 l=0.5 nf=18 ad=41.18 as=45.76 pd=289.2 ps=321.4 ; 6 mA, 0.5 um for output resistance
+xmsource ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=284 l=0.5 nf=18 ad=41.18 as=45.76 pd=289.2 ps=321.4 ; 71x, 5.8 mA at tt, 0.5 um for output resistance
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF, bypasses 2f0 and source noise
 
 * CORE
@@ -55,7 +57,7 @@ xmb3up b3p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 xmb3un b3n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VARACTOR LADDER
-xrl0 vss tap1 vss sky130_fd_pr__res_high_po_0p35 l=5.07 ; taps at 0.33, 0.56 and 0.81 of vdd, 100 uA
+xrl0 vss tap1 vss sky130_fd_pr__res_high_po_0p35 l=5.07 ; taps at 0.33, 0.56 and 0.81 of vdd, 100 uA at tt
 xrl1 tap1 tap2 vss sky130_fd_pr__res_high_po_0p35 l=3.06
 xrl2 tap2 tap3 vss sky130_fd_pr__res_high_po_0p35 l=3.56
 xrl3 tap3 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.55

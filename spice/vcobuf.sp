@@ -2,7 +2,7 @@
 
 * BIAS
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 20 uA diode
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581 ; 4 mA
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=36 ad=78.3 as=82.65 pd=550.4 ps=581 ; 180x, 4.1 mA at tt
 
 * INPUT COUPLING
 * The pair is AC-coupled and biased near 0.7 vdd to keep the tail in saturation at ss,
