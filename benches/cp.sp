@@ -3,11 +3,14 @@ cp testbench: pump currents, filter resistor, preset, window flags, lock-point p
 .include ../spice/bias.sp
 .include ../spice/cp.sp
 .include ../spice/lf.sp
+.include ../spice/vco.sp
+.include ../spice/coil.sp
 
 * SUPPLIES
 vdd_cp vdd_cp 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
+vdd_vco vdd_vco 0 {vdd}
 
 * BIAS
 iref vdd_ref iref 20u
@@ -15,7 +18,6 @@ rref vdd_ref iref 10meg
 ven en_src 0 {vdd}
 ren en_src en 1k
 xbias iref en ib_cp ib_vco ib_buf ib_quad ib_div ib_mon vdd_bias 0 bias
-xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_quad ib_quad ib_quad 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -41,6 +43,17 @@ vmeter cp_out vctrl 0
 xlf vctrl 0 lf
 cflag_low vc_low 0 5f  $ logic input
 cflag_high vc_high 0 5f
+
+* OSCILLATOR PIN
+* The oscillator is held off, so its tank sets no time step, while its varactor gates keep their ladder bias.
+vvco_off vco_off_src 0 0
+rvco_en vco_off_src vco_en 1k
+rvco_band0 vco_off_src vco_band0 1k
+rvco_band1 vco_off_src vco_band1 1k
+rvco_band2 vco_off_src vco_band2 1k
+rvco_band3 vco_off_src vco_band3 1k
+xvco tankp tankn ct vctrl vco_band0 vco_band1 vco_band2 vco_band3 vco_en ib_vco vdd_vco 0 vco
+xcoil tankp tankn ct 0 coil
 
 * VCTRL HOLD
 * srun holds vctrl for the operating points. sstart holds it for the first 5 ns of a transient, and eshift moves that start level.

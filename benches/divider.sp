@@ -78,6 +78,65 @@ let div2_ua = -idiv * 1e6
 let tspc8_ua = -itspc * 1e6
 print div2_ua tspc8_ua
 
+* FB FROM THE FASTEST OSCILLATOR
+* 3.0 GHz at div2's input is 6.0 GHz at the oscillator, above the highest band at every
+* corner (5.40, 5.10 and 5.75 GHz at tt, ss and ff in the vco bench), so fb is checked
+* at a faster input than the oscillator can give. The start state and the fb window are
+* those of the first run. 100 points an input cycle is enough to count edges.
+let vcm = v(vdd_div)[0] - 0.225
+set common = "$&vcm"
+alter @vclkp[sin] = [ $common 0.225 3e9 0 0 0 ]
+alter @vclkn[sin] = [ $common 0.225 3e9 0 0 180 ]
+tran 3.3p 26n 0 3.3p
+let vhalf = v(vdd_div)[0] / 2
+let vin = v(inp) - v(inn)
+meas tran tin1 when vin=0 rise=11 > /dev/null
+meas tran tin2 when vin=0 rise=71 > /dev/null
+let period_fast = (tin2 - tin1) / 60
+meas tran tfb1 when v(fb)=$&vhalf rise=1 td=4n > /dev/null
+meas tran tfb4 when v(fb)=$&vhalf rise=4 td=4n > /dev/null
+let fast_input_ghz = 1e-9 / period_fast
+let fb_ratio_fast = (tfb4 - tfb1) / 3 / period_fast
+print fast_input_ghz fb_ratio_fast
+destroy $curplot
+
+* INPUT HELD
+* With the clock stopped, neither out nor fb may toggle on its own. The inputs are held
+* first at the common mode on both sides, where a CML latch pair is closest to running
+* free, then at a CML high on inp. Rising crossings are counted on vectors from 2 ns to
+* 12 ns, at 5 ps a point, fine enough for any ring of these latches.
+set idle_out = 0
+set idle_fb = 0
+set held = 0
+while $held lt 2
+  if $held eq 0
+    alter @vclkp[sin] = [ $common 0 3e9 0 0 0 ]
+    alter @vclkn[sin] = [ $common 0 3e9 0 0 0 ]
+  else
+    let vtop = $common + 0.225
+    let vbottom = $common - 0.225
+    alter @vclkp[sin] = [ $&vtop 0 3e9 0 0 0 ]
+    alter @vclkn[sin] = [ $&vbottom 0 3e9 0 0 0 ]
+  end
+  tran 5p 12n 0 5p
+  let vhalf = v(vdd_div)[0] / 2
+  let n = length(time)
+  let t = time[1,n-1]
+  let late = t ge 2e-9
+  let high = v(out) gt vhalf
+  let edges_out = mean(high[1,n-1] * (1 - high[0,n-2]) * late) * (n - 1) + $idle_out
+  let high = v(fb) gt vhalf
+  let edges_fb = mean(high[1,n-1] * (1 - high[0,n-2]) * late) * (n - 1) + $idle_fb
+  set idle_out = "$&edges_out"
+  set idle_fb = "$&edges_fb"
+  let next = $held + 1
+  set held = "$&next"
+  destroy $curplot
+end
+let idle_out_edges = $idle_out
+let idle_fb_edges = $idle_fb
+print idle_out_edges idle_fb_edges
+
 * HIGHEST INPUT FREQUENCY
 * Step the clock up by 0.5 GHz until div2 stops dividing. A frequency passes
 * when out rises exactly once per two input periods in each of two windows
@@ -85,8 +144,6 @@ print div2_ua tspc8_ua
 * output edge, so no edge sits on a window boundary. Edges are counted on
 * vectors, so a stuck output fails the test instead of a measurement. Loop
 * state is kept in shell variables because every tran opens a new plot.
-let vcm = v(vdd_div)[0] - 0.225
-set common = "$&vcm"
 set fmax = 2.5
 set freq = 3e9
 set going = 1

@@ -19,11 +19,13 @@ TREF = 1 / FREF
 OSC_STEP = 2e-12          # 100 points a 5 GHz cycle
 WINDOW_LOW = 0.40         # vctrl window, low end; the high end is vdd - 0.45
 PHASES = ["i", "q", "ib", "qb"]
+BANDS = 16
 TRIM_MID = [0, 0, 0, 0, 0, 1]  # code 32, LSB first
-
-
-def bits(prefix, values):
-    return " ".join(f"{prefix}{n}" for n in range(len(values)))
+CHAIN_HOLD = 12e-9        # oscillator start-up, with the buffer's and varactors' bias still moving
+BAND_HOLD = 2e-9          # the second band of a pair, after bit 0 turns on
+READ = 1.5e-9             # frequency read at the end of every hold
+LONG_HOLD = 30e-9         # held run that shows the readings have settled
+MIN_SWING = 0.2
 
 
 def sources(nodes, levels, vdd):
@@ -45,56 +47,152 @@ def trim_ports():
     return skew, duty
 
 
+def chains(bands):
+    """Bands grouped in pairs that differ in bit 0 alone, the lower first, so that a pair runs in one transient
+    with bit 0 turning on between its bands.
+
+    Bit 0's small plates settle at once when it turns on. The larger bits' plates are parked at vdd and must
+    first be pulled down by small devices, and a bit that turns off leaves its plates to the weak pull-ups, both
+    for nanoseconds, so every other change of band starts a new transient."""
+    groups = {}
+    for band in sorted(set(bands)):
+        groups.setdefault(band >> 1, []).append(band)
+    return list(groups.values())
+
+
+def divider_delay(t, waves, vdd, period):
+    """fb rise back to the oscillator edge that clocked it, through every stage's own clock edge.
+
+    At each stage the edge that caused the later one is the only edge of its polarity in the window before it,
+    as in the divider bench's walk, extended through the quad latch and the buffer to the tank."""
+    fb = waveform.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > t[0] + 10 * period]
+    if len(fb) == 0:
+        raise SimulationError("no feedback edge to walk back from")
+    stages = [
+        ("xtspc8.c3", "rise", 16), ("xtspc8.c2", "rise", 8), ("div1250", "rise", 4), ("divider latch", "rise", 4),
+        ("quad latch", "rise", 2), ("buffer", "fall", 1), ("tank", "fall", 1),
+    ]
+    signals = {
+        "xtspc8.c3": (waves["v(xtspc8.c3)"], vdd / 2), "xtspc8.c2": (waves["v(xtspc8.c2)"], vdd / 2),
+        "div1250": (waves["v(div1250)"], vdd / 2), "divider latch": (waves["v(xdiv2.sp)"] - waves["v(xdiv2.sn)"], 0.0),
+        "quad latch": (waves["v(ical)"] - waves["v(icalb)"], 0.0), "buffer": (waves["v(clkp)"] - waves["v(clkn)"], 0.0),
+        "tank": (waves["v(outp)"] - waves["v(outn)"], 0.0),
+    }
+    edge = fb[-1]
+    for name, polarity, periods in stages:
+        signal, level = signals[name]
+        found = waveform.crossings(t, signal, level, polarity)
+        found = found[(found > edge - periods * period) & (found < edge)]
+        if len(found) != 1:
+            raise SimulationError(f"{len(found)} {polarity} edges of {name} in the {periods} oscillator cycles "
+                                  f"before the edge it clocks, not one")
+        edge = found[0]
+    return fb[-1] - edge
+
+
 class Loop:
-    def __init__(self, corner):
+    """The IP's own oscillator chain at a corner: vco, coil and vcobuf loaded by the quad and the dividers, with
+    the lane loads, bias from the bias cell."""
+
+    def __init__(self, corner, largest=OSC_STEP):
         self.corner = corner
         self.vdd = corner.vdd
         self.window = (WINDOW_LOW, self.vdd - 0.45)
+        self.largest = largest
+        self.delays = {}
+        self.first_fb = {}
 
     # OSCILLATOR
 
-    def oscillator_deck(self, band, vctrl):
+    def oscillator_deck(self):
         vdd = self.vdd
+        skew, duty = trim_ports()
+        loads = "\n".join(f"xd{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                          for node in ("ib_cp", "ib_mon"))
+        lanes = "\n".join(f"xlane_{p} {p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
         return f"""vsupply vdd 0 {vdd}
-ibvco vdd ibvco 20u
-rbvco vdd ibvco 10meg
-ibbuf vdd ibbuf 20u
-rbbuf vdd ibbuf 10meg
-vvctrl vctrl_drv 0 {vctrl}
-rvctrl vctrl_drv vctrl 1k
-{sources(['band0', 'band1', 'band2', 'band3', 'en'], band_levels(band) + [1], vdd)}
-xvco outp outn ct vctrl band0 band1 band2 band3 en ibvco vdd 0 vco
+iiref vdd iref 20u
+riref vdd iref 10meg
+xbias iref en ib_cp ib_vco ib_buf ib_quad ib_div ib_mon vdd 0 bias
+* bias inputs of the pump and the monitor
+{loads}
+vvctrl vctrl_drv 0 {vdd / 2}
+rvctrl vctrl_drv vctrl 100
+cvctrl vctrl 0 1.6p
+{sources(['band0', 'band1', 'band2', 'band3', 'en'], [0, 0, 0, 0, 1], vdd)}
+{sources(skew + duty, TRIM_MID * 8, vdd)}
+xvco outp outn ct vctrl band0 band1 band2 band3 en ib_vco vdd 0 vco
 xcoil outp outn ct 0 coil
-xvcobuf outp outn clkp clkn ibbuf vdd 0 vcobuf
-* quad clock pairs and wire, estimated
-cclkp clkp 0 40f
-cclkn clkn 0 40f
-* start-up kick into one side of the tank
+xvcobuf outp outn clkp clkn ib_buf vdd 0 vcobuf
+xquad clkp clkn i q ib qb ical icalb {' '.join(skew)} {' '.join(duty)} ib_quad vdd 0 quad
+xdiv2 ical icalb div1250 ib_div vdd 0 div2
+xtspc8 div1250 fb vdd 0 tspc8
+* lane loads, 200 fF each
+{lanes}
+* wires as in pll_top; fb also carries the pfd's input
+cw_clk1 clkp 0 10f
+cw_clk2 clkn 0 10f
+cw_fb fb 0 20f
+* START-UP NUDGES
+* A noiseless simulation can rest at the balanced point of the tank and of the quad's latch pair.
 ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
+ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
 """
 
-    def oscillator_frequencies(self, name, points):
-        """Frequency at each (band, vctrl) point, every point a transient of one ngspice run."""
+    def oscillator_frequencies(self, name, points, probes=(), hold=CHAIN_HOLD):
+        """Frequency at each (band, vctrl) point. The points at one vctrl run as pairs of bands, each pair one
+        transient: hold for the first band, then BAND_HOLD for the second, read over the last READ of each."""
         vdd = self.vdd
-        cases = [{**{f"v_band{n}": vdd * level for n, level in enumerate(band_levels(band))}, "vvctrl": vctrl} for band, vctrl in points]
-        runs = self.corner.sweep(name, self.oscillator_deck(*points[0]), ["v(outp)", "v(outn)"], (OSC_STEP, 8e-9, OSC_STEP), cases)
-        found = []
-        for (band, vctrl), waves in zip(points, runs):
-            t, v = waves["time"], waves["v(outp)"] - waves["v(outn)"]
-            late = t > 4e-9
-            swing = np.ptp(v[late])
-            if swing < 0.2:
-                raise SimulationError(f"the oscillator on band {band} at vctrl {vctrl:.3f} V swings {swing:.3f} V: it did not start")
-            frequency = waveform.frequency(t[late], v[late], 0.0)
-            self.corner.note(f"band {band:2d} vctrl {vctrl:.3f} V: {frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
-            found.append(frequency)
-        return found
+        cases, slots = [], []
+        for level in dict.fromkeys(vctrl for _, vctrl in points):
+            for group in chains([band for band, vctrl in points if vctrl == level]):
+                case = {"vvctrl": level}
+                ends = [hold + k * BAND_HOLD for k in range(len(group))]
+                for bit in range(4):
+                    values = [vdd * (band >> bit & 1) for band in group]
+                    pwl = [0.0, values[0]]
+                    for end, before, after in zip(ends, values, values[1:]):
+                        pwl += [end, before, end + 50e-12, after]
+                    case[f"@v_band{bit}[pwl]"] = pwl
+                cases.append(case)
+                slots.append([(band, level, end) for band, end in zip(group, ends)])
+        # A stop on a multiple of the step can stall one rounding unit short of it, so it is moved off the grid.
+        stop = max(slot[-1][2] for slot in slots) + 1.3e-12
+        deck = self.oscillator_deck()
+        for bit in range(4):
+            deck = deck.replace(f"v_band{bit} band{bit}_drv 0 0", f"v_band{bit} band{bit}_drv 0 pwl(0 0 1 0)")
+        names = ["v(outp)", "v(outn)", *probes]
+        runs = self.corner.sweep(name, deck, names, (OSC_STEP, stop, self.largest), cases)
+        found = {}
+        for slot, waves in zip(slots, runs):
+            t, tank = waves["time"], waves["v(outp)"] - waves["v(outn)"]
+            for band, level, end in slot:
+                keep = (t >= end - READ) & (t <= end)
+                swing = np.ptp(tank[keep])
+                if swing < MIN_SWING:
+                    raise SimulationError(f"the oscillator on band {band} at vctrl {level:.3f} V swings {swing:.3f} V: it did not start")
+                frequency = waveform.frequency(t[keep], tank[keep], 0.0)
+                self.corner.note(f"{name}: band {band:2d} vctrl {level:.3f} V held {end * 1e9:.1f} ns: "
+                                 f"{frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
+                found[(band, level)] = frequency
+        self.runs = list(zip(slots, runs))
+        return [found[(band, vctrl)] for band, vctrl in points]
+
+    def band_table(self, level=None):
+        """Every band at one level (the preset by default), at 50 points a cycle: that reads about 0.1 % slow on
+        every band alike, which moves neither the search's choice nor the ratios between bands."""
+        level = self.vdd / 2 if level is None else level
+        largest, self.largest = self.largest, 2 * OSC_STEP
+        try:
+            return self.oscillator_frequencies("bands", [(band, level) for band in range(BANDS)])
+        finally:
+            self.largest = largest
 
     def band_search(self):
         # the logic's search on the table of every band at the preset: successive approximation, band code 0
         # being the fastest, then the nearer of the final band and its neighbour across the target
-        preset = self.vdd / 2
-        table = self.oscillator_frequencies("bands", [(band, preset) for band in range(16)])
+        table = self.table = self.band_table()
         band = 0
         for bit in (3, 2, 1, 0):
             if table[band | (1 << bit)] > FTARGET:
@@ -105,15 +203,26 @@ ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
         self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
-    def fit_oscillator(self, band):
+    def fit_oscillator(self, band, levels=None, hold=CHAIN_HOLD):
+        """f = f0 + kv1 (v - vmid) + kv2 (v - vmid)^2 through three held levels on the band (by default near both
+        ends of the window and at the preset); the dividers' delay and the first fb edge are read in the same runs."""
         low, high = self.window
-        levels = np.linspace(low + 0.05, high - 0.05, 5)
-        freqs = np.array(self.oscillator_frequencies("tuning", [(band, v) for v in levels]))
         mid = self.vdd / 2
-        kv2, kv1, f0 = np.polyfit(levels - mid, freqs, 2)
-        residue = np.max(np.abs(np.polyval([kv2, kv1, f0], levels - mid) - freqs))
-        self.corner.note(f"fit: f0 {f0 / 1e9:.5f} GHz, kv1 {kv1 / 1e6:.2f} MHz/V, kv2 {kv2 / 1e6:.2f} MHz/V2, residue {residue / 1e6:.3f} MHz")
-        if not (freqs.min() <= FTARGET <= freqs.max()):
+        levels = [low + 0.05, mid, high - 0.05] if levels is None else list(levels)
+        probes = ["v(fb)", "v(xtspc8.c3)", "v(xtspc8.c2)", "v(div1250)", "v(xdiv2.sp)", "v(xdiv2.sn)",
+                  "v(ical)", "v(icalb)", "v(clkp)", "v(clkn)"]
+        freqs = self.oscillator_frequencies("tuning", [(band, level) for level in levels], probes, hold)
+        for slot, waves in self.runs:
+            (_, level, _), = slot
+            self.first_fb[(band, level)] = waveform.crossings(waves["time"], waves["v(fb)"], self.vdd / 2, "rise")[0]
+            frequency = freqs[levels.index(level)]
+            self.delays[(band, level)] = divider_delay(waves["time"], waves, self.vdd, 1 / frequency)
+            self.corner.note(f"dividers at vctrl {level:.3f} V: fb {self.delays[(band, level)] * 1e12:.1f} ps after "
+                             f"the tank edge that clocks it")
+        freqs = np.array(freqs)
+        kv2, kv1, f0 = np.polyfit(np.array(levels) - mid, freqs, 2)
+        self.corner.note(f"fit: f0 {f0 / 1e9:.5f} GHz, kv1 {kv1 / 1e6:.2f} MHz/V, kv2 {kv2 / 1e6:.2f} MHz/V2")
+        if not (freqs.min() <= FTARGET <= freqs.max()) and levels[0] <= low + 0.05 and levels[-1] >= high - 0.05:
             raise SimulationError(f"band {band} spans {freqs.min() / 1e9:.4f} to {freqs.max() / 1e9:.4f} GHz in the window: 5.0 GHz is outside it")
         return {"f0": f0, "kv1": kv1, "kv2": kv2, "vmid": mid}
 
@@ -128,59 +237,15 @@ ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
 
     # DIVIDERS
 
-    def chain_deck(self, band, vctrl):
-        vdd = self.vdd
-        skew, duty = trim_ports()
-        codes = TRIM_MID * 8
-        return f"""vsupply vdd 0 {vdd}
-ibvco vdd ibvco 20u
-rbvco vdd ibvco 10meg
-ibbuf vdd ibbuf 20u
-rbbuf vdd ibbuf 10meg
-ibquad vdd ibquad 20u
-rbquad vdd ibquad 10meg
-ibdiv vdd ibdiv 20u
-rbdiv vdd ibdiv 10meg
-vvctrl vctrl_drv 0 {vctrl}
-rvctrl vctrl_drv vctrl 1k
-{sources(['band0', 'band1', 'band2', 'band3', 'en'], band_levels(band) + [1], vdd)}
-{sources(skew + duty, codes, vdd)}
-xvco outp outn ct vctrl band0 band1 band2 band3 en ibvco vdd 0 vco
-xcoil outp outn ct 0 coil
-xvcobuf outp outn clkp clkn ibbuf vdd 0 vcobuf
-xquad clkp clkn i q ib qb ical icalb {' '.join(skew)} {' '.join(duty)} ibquad vdd 0 quad
-xdiv2 ical icalb div1250 ibdiv vdd 0 div2
-xtspc8 div1250 fb vdd 0 tspc8
-* lane loads
-xli i 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xlq q 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xlib ib 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xlqb qb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* pfd input and wire, estimated
-cfb fb 0 20f
-ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
-"""
-
     def fit_dividers(self, band, vctrl):
-        stop = 24e-9
-        waves = self.corner.run("dividers", self.chain_deck(band, vctrl), ["v(outp)", "v(outn)", "v(fb)"], (OSC_STEP, stop, OSC_STEP))
-        t = waves["time"]
-        osc = waveform.crossings(t, waves["v(outp)"] - waves["v(outn)"], 0.0, "rise")
-        fb = waveform.crossings(t, waves["v(fb)"], self.vdd / 2, "rise")
-        fb = fb[(fb > 6e-9) & (fb < osc[-1])]
-        if len(fb) < 2:
-            raise SimulationError(f"the dividers gave {len(fb)} feedback edges after 6 ns: they do not divide")
-        counts = [waveform.cycles_between(osc, a, b) for a, b in zip(fb[:-1], fb[1:])]
-        ratio = float(np.round(np.mean(counts)))
-        if ratio != RATIO:
-            raise SimulationError(f"the dividers divide by {np.mean(counts):.3f}, not {RATIO}")
-        frequency = waveform.frequency(t[t > 6e-9], (waves["v(outp)"] - waves["v(outn)"])[t > 6e-9], 0.0)
-        # the oscillator's phase at each feedback edge, in cycles, modulo the ratio: the divider's lag
-        index = np.arange(len(osc), dtype=float)
-        lag = float(np.mean(np.interp(fb, osc, index) % RATIO))
-        delay = lag / frequency
-        self.corner.note(f"dividers: ratio {np.mean(counts):.4f}, oscillator {frequency / 1e9:.5f} GHz, lag {lag:.3f} cycles ({delay * 1e12:.1f} ps)")
-        return {"lag": lag, "delay": delay, "frequency": frequency}
+        """The dividers' delay at vctrl, interpolated between the fit's levels on the band (the fit runs first)."""
+        known = sorted((level, delay) for (b, level), delay in self.delays.items() if b == band)
+        if len(known) < 2:
+            raise SimulationError(f"the dividers' delay on band {band} is read by fit_oscillator, which has not run")
+        levels, delays = zip(*known)
+        delay = float(np.interp(vctrl, levels, delays))
+        self.corner.note(f"dividers: fb {delay * 1e12:.1f} ps after the oscillator edge at vctrl {vctrl:.3f} V")
+        return {"delay": delay}
 
 
 def settle(corner):
@@ -191,8 +256,8 @@ def settle(corner):
     dividers = loop.fit_dividers(band, loop.lock_vctrl(fit))
 
     # ref crosses vdd/2 about 25 ps into its edge; fb starts one step late
-    # The oscillator's start phase is free, so it alone places the first fb edge; the dividers' lag
-    # only shifts it and is kept for the record.
+    # The oscillator's start phase is free, so it alone places the first fb edge. The dividers' fitted delay
+    # would only move that edge again, so the behavioural model leaves it out (see osc_div.sp).
     step, first = 0.25e-9, 2e-9
     fb_first = first + 25e-12 + step
     phase0 = (-FTARGET * fb_first) % RATIO
@@ -223,7 +288,12 @@ cslip phase_slip 0 5f
     stop = 3e-6
     waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, 25e-12),
                        includes=[ROOT / "benches/behavioural/osc_div.sp"])
-    return settle_figures(waves, vdd, stop)
+    figures = settle_figures(waves, vdd, stop)
+
+    # the loop model fitted at this corner, from the same preset state and step
+    from model.compare import agreement
+    figures["model_error_pct"] = agreement(corner, band, fit, dividers, waves, step)
+    return figures
 
 
 def settle_figures(waves, vdd, stop):
@@ -267,19 +337,91 @@ def main():
     return 0
 
 
-def ip_deck(loop, band, vctrl, ref_delay, clamp=False):
+# TEN-CYCLE RUN
+
+SETTLE_CYCLES = 2        # reference cycles of the in-place settling before the reading
+IN_PLACE_HOLD = 22e-9    # the fit's hold, about the in-place settling with the first fb edge
+IN_PLACE_PPM = 20        # in lock: the oscillator within this of 5.0 GHz in place
+DECIDE_PPM = 19.5        # the run's own test before it moves the reference, kept inside IN_PLACE_PPM
+KVCO_NOMINAL = 90e6      # only to place the fit's levels
+LEAD = 60e-12            # the reference placed this far ahead of the settled feedback edges
+READ_SPAN = (RATIO + 1.5) / FTARGET  # the in-place reading starts this long before the stop
+TOP_PPM = 10             # pll_top's own reading, kept well inside DECIDE_PPM for the step to the whole IP
+TOP_ATTEMPTS = 6
+IP_ATTEMPTS = 2
+IP = "xip.xpll."
+TOP = "xpll."
+
+
+def probes(prefix):
+    return ["v(ref)"] + [f"v({prefix}{node})" for node in ("fb", "outp", "outn", "vctrl")]
+
+
+def reference(vdd, ref_first):
+    return f"""* REFERENCE
+* A squared sine with 50 ps edges and no breakpoints, rising through vdd/2 at vrefdelay and every period
+* after it. It is held low until a quarter period before its first edge, where the sine is at its lowest,
+* so it opens without a step or a runt.
+vrefdelay refdelay 0 {ref_first:.6e}
+bref ref_drv 0 v = {vdd / 2}*(1 + tanh(45*sin({2 * np.pi * FREF:.10e}*(time - v(refdelay)))))*(time > v(refdelay) - {TREF / 4:.6e})
+rref ref_drv ref 100"""
+
+
+def start_state(prefix, vctrl, vdd):
+    return f"""* START-UP NUDGES
+* A noiseless simulation can rest at the balanced point of the tank and of the quad's latch pair.
+ikick 0 {prefix}outp pulse(0 5m 0 20p 20p 100p 1)
+ikickq 0 {prefix}icalb pulse(0 200u 0 20p 20p 100p 1)
+
+* vctrl and the filter preset; the pfd starts idle, with neither pump switch on
+.ic v({prefix}vctrl)={vctrl} v({prefix}xlf.nz)={vctrl} v({prefix}xpfd.up_bar)={vdd} v({prefix}xpfd.dn_bar)={vdd}
+"""
+
+
+def top_deck(loop, band, vctrl, ref_first):
+    """pll_top alone, set up as in ip_deck, with the spacing monitor's taps on the converters' outputs as the
+    whole IP has them (idle, their outputs on the same wires) and the lanes' loads."""
+    vdd = loop.vdd
+    skew, duty = trim_ports()
+    lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
+    loads = "\n".join(f"c_{node} {node} 0 5f" for node in ("phase_slip", "vc_low", "vc_high"))
+    ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty,
+             "clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "vdd", "0"]
+    tap = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol"]
+    return f"""vsupply vdd 0 {vdd}
+iiref vdd iref 20u
+riref vdd iref 10meg
+
+{reference(vdd, ref_first)}
+
+{sources(['en', 'preset', 'band0', 'band1', 'band2', 'band3'], [1, 0] + band_levels(band), vdd)}
+{sources(skew + duty, TRIM_MID * 8, vdd)}
+{sources(tap, [0] * len(tap), vdd)}
+xpll {' '.join(ports)} pll_top
+
+* MONITOR TAPS
+xtap clk_i clk_q clk_ib clk_qb {' '.join(tap)} mon_start mon_stop mon_vb vdd 0 mon_tap
+cw_start mon_start 0 10f
+cw_stop mon_stop 0 10f
+* the delay line's and amplifier's inputs, estimated
+c_start mon_start 0 5f
+c_stop mon_stop 0 5f
+c_vb mon_vb 0 20f
+* lane loads, 200 fF each
+{lanes}
+* logic inputs, estimated
+{loads}
+
+{start_state(TOP, vctrl, vdd)}"""
+
+
+def ip_deck(loop, band, vctrl, ref_first):
+    """The whole IP with vctrl and the filter preset by initial condition, the monitor idle, and a reference
+    whose first rising edge is at the value of the source vrefdelay (movable while the run is stopped)."""
     vdd = loop.vdd
     skew, duty = trim_ports()
     monitor_in = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(7)] + ["mon_bypass", "mon_rst"]
     monitor_out = [f"mon_count{n}" for n in range(7)] + ["mon_over", "mon_done", "mon_slow_div", "mon_fast_div"]
-    if ref_delay is None:
-        reference = "vref ref_drv 0 0"
-    else:
-        # A pulse source stalled this run at one of its corners (time step too small), so the
-        # reference is a squared sine with no breakpoints: 50 ps edges, rising through vdd/2 at
-        # ref_delay and every period after it, low before.
-        reference = (f"bref ref_drv 0 v = {vdd / 2}*(1 + tanh(45*sin({2 * np.pi * FREF:.10e}*(time - {ref_delay:.6e}))))"
-                     f"*(time > {ref_delay - TREF / 2:.6e})")
     loads = "\n".join(f"c_{node} {node} 0 5f" for node in monitor_out + ["phase_slip", "vc_low", "vc_high"])
     lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty, "clk_i", "clk_q", "clk_ib", "clk_qb",
@@ -289,8 +431,9 @@ def ip_deck(loop, band, vctrl, ref_delay, clamp=False):
     return f"""vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg
-{reference}
-rref ref_drv ref 100
+
+{reference(vdd, ref_first)}
+
 {sources(['en', 'preset', 'band0', 'band1', 'band2', 'band3'], [1, 0] + band_levels(band), vdd)}
 {sources(skew + duty, TRIM_MID * 8, vdd)}
 {sources(monitor_in, idle, vdd)}
@@ -299,79 +442,253 @@ xip {' '.join(ports)} proquad
 {lanes}
 * logic inputs, estimated
 {loads}
-ikick 0 xip.xpll.outp pulse(0 5m 0 20p 20p 100p 1)
-* the pfd starts idle, with neither pump switch on
-.ic v(xip.xpll.vctrl)={vctrl} v(xip.xpll.xlf.nz)={vctrl} v(xip.xpll.xpfd.up_bar)={vdd} v(xip.xpll.xpfd.dn_bar)={vdd}
-""" + (f"* vctrl held against the pump\nvclamp vctrl_hold 0 {vctrl}\nrclamp vctrl_hold xip.xpll.vctrl 1\n" if clamp else "")
+
+{start_state(IP, vctrl, vdd)}"""
+
+
+def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
+    """ngspice control lines for one attempt: settle in place, read the oscillator over its last 32 cycles, and
+    (with go_on) only when it is within DECIDE_PPM of 5.0 GHz move the reference LEAD ahead of the next feedback
+    edge and run ten reference cycles more.
+
+    With the reference held, the first fb edge would leave dn on and the pump would pull vctrl down, so the
+    reference runs through the settling too, level with the feedback from ref_first, the first fb edge that the
+    fit's runs or an earlier attempt saw."""
+    fb = f"v({prefix}fb)"
+    lines = [f"let settled = {ref_first + (SETTLE_CYCLES + 0.75) * TREF:.6e}", "stop when time > $&settled",
+             f"tran {OSC_STEP:.3e} {200 * TREF:.4e} 0 {2 * OSC_STEP:.3e}"]
+    lines += [
+        "delete all",
+        f"let tank = v({prefix}outp) - v({prefix}outn)",
+        "let now = time[length(time) - 1]",
+        f"meas tran fb_last when {fb}={vdd / 2:.4f} rise=last",
+        f"let from = now - {READ_SPAN:.6e}",
+        "meas tran osc_a when tank=0 rise=1 td=$&from",
+        f"meas tran osc_b when tank=0 rise={RATIO + 1} td=$&from",
+        f"let fosc = {RATIO} / (osc_b - osc_a)",
+        f"let ppm = (fosc / {FTARGET:.6e} - 1) * 1e6",
+        "print ppm",
+    ]
+    if go_on:
+        lines += [
+            f"if abs(ppm) < {DECIDE_PPM}",
+            f"  let next = fb_last + {RATIO} / fosc",
+            f"  if next - {LEAD:.4e} < now + 0.5n",
+            f"    let next = next + {RATIO} / fosc",
+            "  end",
+            f"  let moved = next - {LEAD:.4e}",
+            "  alter vrefdelay dc = $&moved",
+            f"  let last = moved + {10.4 * TREF:.6e}",
+            "  stop when time > $&last",
+            "  resume",
+            "end",
+        ]
+    lines.append(f"wrdata {output} {' '.join(probes(prefix))}")
+    return lines
+
+
+def in_place_reading(waves, vdd, prefix=IP):
+    """The oscillator's frequency error in ppm over the last 32 cycles before the run stops to move the reference
+    (a whole feedback period, so the dividers' pull on the tank averages out), the first feedback edge, and
+    whether the run went on."""
+    t = waves["time"]
+    fb = waveform.crossings(t, waves[f"v({prefix}fb)"], vdd / 2, "rise")
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    tank = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    if len(fb) < 2 or len(ref) <= SETTLE_CYCLES:
+        raise SimulationError(f"the in-place run gave {len(fb)} feedback and {len(ref)} reference edges")
+    settled = ref[SETTLE_CYCLES] + 0.75 * TREF
+    read = tank[tank > settled - READ_SPAN]
+    if len(read) < RATIO + 1:
+        raise SimulationError("the oscillator has fewer than 32 edges before the in-place reading's end")
+    frequency = RATIO / (read[RATIO] - read[0])
+    return (frequency / FTARGET - 1) * 1e6, fb[0], t[-1] > settled + TREF
 
 
 def ten(corner):
-    loop = Loop(corner)
+    loop = Loop(corner, largest=2 * OSC_STEP)
     vdd = corner.vdd
     band = loop.band_search()
-    fit = loop.fit_oscillator(band)
-    first_guess = loop.lock_vctrl(fit)
-    slope = fit["kv1"] + 2 * fit["kv2"] * (first_guess - fit["vmid"])
+
+    # The fit is held as long as the in-place settling and read at the whole IP's step, so that its lock point
+    # lands near the IP's own, and its three levels sit around the table's estimate of that point.
+    low, high = loop.window
+    guess = np.clip(vdd / 2 + (FTARGET - loop.table[band]) / KVCO_NOMINAL, low + 0.1, high - 0.1)
+    levels = [guess - 0.1, guess, guess + 0.1]
+    fit = loop.fit_oscillator(band, levels, IN_PLACE_HOLD)
+    vctrl = loop.lock_vctrl(fit)
+    gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
+    ref_first = float(np.interp(vctrl, levels, [loop.first_fb[(band, level)] for level in levels]))
     includes = [ROOT / "spice/pll_top.sp", ROOT / "spice/proquad.sp"]
-    probes = ["v(ref)", "v(xip.xpll.fb)", "v(xip.xpll.outp)", "v(xip.xpll.outn)", "v(xip.xpll.vctrl)", "v(xip.xpll.xlf.nz)"]
 
-    # The whole IP's oscillator runs a few MHz off the oscillator bench's, so it is read in place,
-    # with vctrl held, and vctrl is moved to the lock point before the run.
-    waves = corner.run("ten_clamped", ip_deck(loop, band, first_guess, None, clamp=True), probes, (OSC_STEP, 14e-9, 2 * OSC_STEP), includes)
-    t, tank = waves["time"], waves["v(xip.xpll.outp)"] - waves["v(xip.xpll.outn)"]
-    frequency = waveform.frequency(t[t > 6e-9], tank[t > 6e-9], 0.0)
-    vctrl = first_guess + (FTARGET - frequency) / slope
-    corner.note(f"whole IP at vctrl {first_guess:.4f} V runs at {frequency / 1e9:.5f} GHz")
-    corner.note(f"ten-cycle run starts at vctrl {vctrl:.4f} V on band {band}, oscillator gain {slope / 1e6:.1f} MHz/V")
+    # IN PLACE, PLL_TOP ALONE
+    # Newton steps on vctrl's initial condition run on pll_top with the monitor's taps, at about half the whole
+    # IP's cost, until it reads within TOP_PPM after SETTLE_CYCLES reference cycles.
+    readings = []
+    for attempt in range(TOP_ATTEMPTS):
+        output = f"top_{attempt}.txt"
+        waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
+                                 in_place_control(vdd, ref_first, output, TOP, go_on=False), output, [includes[0]])
+        error_ppm, ref_first, _ = in_place_reading(waves, vdd, TOP)
+        corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
+                    f"reads {error_ppm:+.1f} ppm")
+        readings.append((vctrl, error_ppm))
+        if abs(error_ppm) < TOP_PPM:
+            break
+        vctrl -= error_ppm * 1e-6 * FTARGET / secant_slope(readings, gain)
+    else:
+        raise SimulationError(f"pll_top did not read within {TOP_PPM} ppm of 5.0 GHz in place in {TOP_ATTEMPTS} attempts")
+    slope = secant_slope(readings, gain)
 
-    # where the first feedback edge falls with the reference held low
-    waves = corner.run("ten_start", ip_deck(loop, band, vctrl, None), probes, (OSC_STEP, 9e-9, 2 * OSC_STEP), includes)
-    fb = waveform.crossings(waves["time"], waves["v(xip.xpll.fb)"], vdd / 2, "rise")
-    fb = fb[fb > 1e-9]
-    if len(fb) == 0:
-        raise SimulationError("no feedback edge in the first 9 ns of the whole IP: it does not start")
+    # IN PLACE, WHOLE IP
+    # The whole IP from pll_top's vctrl must read within DECIDE_PPM itself, and that run goes on into the ten
+    # cycles with the reference moved. A miss takes one more Newton step here, on pll_top's slope.
+    for attempt in range(IP_ATTEMPTS):
+        output = f"ten_{attempt}.txt"
+        waves, _ = corner.script(f"ten_{attempt}", ip_deck(loop, band, vctrl, ref_first),
+                                 in_place_control(vdd, ref_first, output), output, includes)
+        error_ppm, fb_first, moved = in_place_reading(waves, vdd)
+        corner.note(f"in place, attempt {attempt}: vctrl {vctrl:.5f} V, reference from {ref_first * 1e9:.4f} ns, "
+                    f"first fb edge {fb_first * 1e9:.4f} ns, reads {error_ppm:+.1f} ppm")
+        if moved:
+            break
+        ref_first = fb_first
+        vctrl -= error_ppm * 1e-6 * FTARGET / slope
+    else:
+        raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
+    if abs(error_ppm) > IN_PLACE_PPM:
+        raise SimulationError(f"the run moved the reference at {error_ppm:.1f} ppm in place")
 
-    # the reference leads the feedback by a small error, so the loop must speed up
-    lead = 60e-12
-    ref_delay = fb[0] - lead
-    stop = ref_delay + 10.4 * TREF
-    waves = corner.run("ten", ip_deck(loop, band, vctrl, ref_delay), probes, (OSC_STEP, stop, 2 * OSC_STEP), includes)
-    figures = ten_figures(waves, vdd, slope)
-    figures["vctrl_start_v"] = vctrl
+    # the prediction takes the oscillator's own gain, from the fit at the start point
+    gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
+    pump = pump_and_filter(corner, vctrl)
+    figures = ten_figures(waves, vdd, {**pump, "kvco": gain})
+    figures.update({"in_place_error_ppm": error_ppm, "vctrl_start_v": vctrl, "top_attempts": len(readings),
+                    "in_place_attempts": attempt + 1,
+                    "band": band, "icp_ua": pump["icp"] * 1e6, "r1_kohm": pump["r1"] * 1e-3,
+                    "c1_pf": pump["c1"] * 1e12, "c2_pf": pump["c2"] * 1e12})
     return figures
 
 
-def ten_figures(waves, vdd, slope):
+def secant_slope(readings, gain):
+    """Oscillator gain in Hz/V from the latest two (vctrl, ppm) readings at distinct levels, else the fit's gain.
+
+    The in-place slope runs about a fifth below the fit's, and a reading moves by some 15 ppm from run to run,
+    so the secant is kept within reach of the fit's slope."""
+    for (v1, e1), (v0, e0) in zip(readings[::-1], readings[-2::-1]):
+        if abs(v1 - v0) > 1e-4:
+            return float(np.clip((e1 - e0) * 1e-6 * FTARGET / (v1 - v0), 0.5 * gain, 1.2 * gain))
+    return gain
+
+
+def pump_and_filter(corner, vctrl):
+    """The pump's up current into vctrl held at the lock point, and R1, C1 and C2 from the filter's admittance at
+    1 kHz (C1 + C2) and 100 MHz (1/R1 and C2), at this corner."""
+    vdd = corner.vdd
+    loads = "\n".join(f"xd{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                      for node in ("ib_vco", "ib_buf", "ib_quad", "ib_div", "ib_mon"))
+    body = f"""vsupply vdd 0 {vdd}
+iiref vdd iref 20u
+riref vdd iref 10meg
+xbias iref en ib_cp ib_vco ib_buf ib_quad ib_div ib_mon vdd 0 bias
+* the other blocks' bias inputs
+{loads}
+{sources(['en', 'preset', 'up', 'upb', 'dn', 'dnb'], [1, 0, 1, 0, 0, 1], vdd)}
+xcp up upb dn dnb vctrl preset vc_low vc_high ib_cp vdd 0 cp
+vvctrl vctrl 0 {vctrl:.6f}
+cvl vc_low 0 5f
+cvh vc_high 0 5f
+vlf lf_in 0 dc {vctrl:.6f} ac 1
+xlf lf_in 0 lf
+"""
+    control = ["op", "let icp = abs(i(vvctrl))", "echo icp $&icp",
+               "ac lin 1 1k 1k", "let c_total = imag(-i(vlf)) / (2 * pi * 1e3)", "echo ctotal $&c_total",
+               "ac lin 1 100meg 100meg", "let r1 = 1 / real(-i(vlf))", "let c2 = imag(-i(vlf)) / (2 * pi * 1e8)",
+               "echo r1 $&r1", "echo c2 $&c2"]
+    _, text = corner.script("pump", body, control)
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("icp", "ctotal", "r1", "c2"):
+            values[words[0]] = float(words[1])
+    if len(values) != 4:
+        raise SimulationError(f"the pump and filter run printed {sorted(values)}, not icp, ctotal, r1 and c2")
+    parts = {"icp": values["icp"], "r1": values["r1"], "c1": values["ctotal"] - values["c2"], "c2": values["c2"]}
+    if min(parts.values()) <= 0:
+        raise SimulationError(f"the pump and filter run gave {parts}")
+    corner.note("pump and filter: " + ", ".join(f"{name} {value:.4g}" for name, value in parts.items()))
+    return parts
+
+
+def predicted_errors(first, cycles, icp, r1, c1, c2, kvco):
+    """The linear loop's fb - ref at each of cycles + 1 reference edges from a first error.
+
+    Each edge's pump charge icp * error steps vctrl by q / C2 at once, which R1 spreads into C1 with
+    tau = R1 C1 C2 / (C1 + C2) down to q / (C1 + C2); the oscillator's gain turns vctrl into frequency, and a
+    faster oscillator brings fb earlier by the integral of its fractional frequency."""
+    tau = r1 * c1 * c2 / (c1 + c2)
+    errors, charges = [first], []
+    for k in range(cycles):
+        charges.append(icp * errors[-1])
+        area = 0.0
+        for j, charge in enumerate(charges):
+            begin, end = (k - j) * TREF, (k - j + 1) * TREF
+            area += charge / (c1 + c2) * TREF
+            area += charge * (1 / c2 - 1 / (c1 + c2)) * tau * (np.exp(-begin / tau) - np.exp(-end / tau))
+        errors.append(errors[-1] - kvco / FTARGET * area)
+    return np.array(errors)
+
+
+def edge_counts(ref, osc):
+    """Oscillator rising edges counted in each reference period. The count gates are the reference edges moved
+    to halfway between two oscillator edges at the start, so that the loop's phase correction (some 20 ps
+    against a 200 ps cycle) cannot carry an edge across a gate."""
+    before = osc[osc <= ref[0]]
+    after = osc[osc > ref[0]]
+    if len(before) == 0 or len(after) == 0:
+        raise SimulationError("the oscillator has no edge on both sides of the first reference edge")
+    offset = (before[-1] + after[0]) / 2 - ref[0]
+    gates = ref + offset
+    if osc[-1] < gates[-1]:
+        raise SimulationError("the oscillator's edges end before the last reference edge")
+    return [int(np.count_nonzero((osc >= a) & (osc < b))) for a, b in zip(gates[:-1], gates[1:])]
+
+
+def ten_figures(waves, vdd, params, cycles=10):
+    """The ten cycles after the reference moved: edge counts, the phase error at each reference edge, and the
+    correction against the linear loop's prediction from the pump current, filter and oscillator gain."""
     t = waves["time"]
-    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")[:11]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     fb = waveform.crossings(t, waves["v(xip.xpll.fb)"], vdd / 2, "rise")
     osc = waveform.crossings(t, waves["v(xip.xpll.outp)"] - waves["v(xip.xpll.outn)"], 0.0, "rise")
-    if len(ref) < 11:
-        raise SimulationError(f"{len(ref)} reference edges, eleven needed for ten cycles")
-    fb = fb[(fb > ref[0] - TREF / 2) & (fb < ref[-1] + TREF / 2)]
-    if len(fb) != 11:
-        raise SimulationError(f"{len(fb)} feedback edges beside eleven reference edges")
+    if len(ref) < 2:
+        raise SimulationError(f"{len(ref)} reference edges")
+    # the moved reference: the last cycles + 1 edges, which are one period apart up to the move
+    ref = ref[-(cycles + 1):]
+    if len(ref) < cycles + 1 or np.max(np.abs(np.diff(ref) - TREF)) > 1e-12:
+        raise SimulationError(f"no run of {cycles + 1} reference edges one period apart at the end")
+    errors = []
+    for edge in ref:
+        near = fb[np.abs(fb - edge) < TREF / 2]
+        if len(near) != 1:
+            raise SimulationError(f"{len(near)} feedback edges within half a period of the reference edge at {edge * 1e9:.3f} ns")
+        errors.append(near[0] - edge)
+    errors = np.array(errors)
+    counts = edge_counts(ref, osc)
 
-    # Oscillator cycles in each reference cycle and in each feedback cycle, from the interpolated
-    # phase, to the nearest whole cycle. Counting edges inside each window instead reads 31 whenever a
-    # slightly slow oscillator's edge falls just outside it.
-    counts = [round(waveform.cycles_between(osc, a, b)) for edges in (ref, fb) for a, b in zip(edges[:-1], edges[1:])]
-    errors = fb - ref
-
-    # the integrating capacitor's voltage moves the oscillator towards the reference
-    integral = waves["v(xip.xpll.xlf.nz)"]
-    before = np.interp(ref[0], t, integral)
-    after = float(np.mean(integral[(t > ref[-2]) & (t < ref[-1])]))
-    speed_up = errors[0] > 0
-    moved = (after - before) * np.sign(slope)
-    right = moved > 50e-6 if speed_up else moved < -50e-6
+    predicted = predicted_errors(errors[0], cycles, params["icp"], params["r1"], params["c1"], params["c2"], params["kvco"])
+    shrink, expected = errors[0] - errors[-1], errors[0] - predicted[-1]
+    correction = shrink / expected if expected != 0 else 0.0
     return {
         "count_error": max(abs(n - RATIO) for n in counts),
-        "correction_ok": int(bool(right)),
+        "count_min": min(counts),
+        "count_max": max(counts),
+        "correction_ok": int(correction >= 0.5 and abs(errors[-1]) < abs(errors[0])),
+        "correction_share": correction,
         "phase_start_ps": errors[0] * 1e12,
         "phase_end_ps": errors[-1] * 1e12,
-        "integral_shift_mv": (after - before) * 1e3,
-        "kvco_mhz_per_v": slope / 1e6,
+        "phase_predicted_end_ps": predicted[-1] * 1e12,
+        "kvco_mhz_per_v": params["kvco"] / 1e6,
     }
 
 

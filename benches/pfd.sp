@@ -1,6 +1,9 @@
 pfd: reset pulse, lock sampler and supply current
 
+.include ../spice/bias.sp
 .include ../spice/pfd.sp
+.include ../spice/cp.sp
+.include ../spice/lf.sp
 
 .param period=6.4n
 .param offset=10p
@@ -19,12 +22,26 @@ rfb fb_source fb 100
 xdut ref fb up upb dn dnb phase_slip vdd_pfd 0 pfd
 
 * LOADS
-* Pump switch gates and the lock logic input
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
+* The pump itself, with its bias and filter, loads up, upb, dn and dnb, and the lock logic input loads phase_slip.
+vsup_pump vdd_pump 0 {vdd}
+iref vdd_pump iref 20u
+rref_bias vdd_pump iref 10meg
+ven en_src 0 {vdd}
+ren en_src en 1k
+xbias iref en ib_cp ib_vco ib_buf ib_quad ib_div ib_mon vdd_pump 0 bias
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload_quad ib_quad ib_quad 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload_mon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vpreset preset_src 0 0
+rpreset preset_src preset 1k
+xcp up upb dn dnb vctrl preset vc_low vc_high ib_cp vdd_pump 0 cp
+xlf vctrl 0 lf
+cflag_low vc_low 0 5f
+cflag_high vc_high 0 5f
 cslip phase_slip 0 5f
+.ic v(vctrl)={vdd/2} v(xlf.nz)={vdd/2}
 
 .control
 set num_threads=1
@@ -41,7 +58,7 @@ foreach shift 10p 1.5n -1.5n 3n -3n
   set name = $names[$&case]
   alterparam offset=$shift
   reset
-  tran 10p 32.4n 0 10p
+  tran 10p 32.4n 0 20p
   let half = v(vdd_pfd)[0]/2
 
   meas tran slip_low min v(phase_slip) from=26n to=31n
@@ -62,8 +79,10 @@ foreach shift 10p 1.5n -1.5n 3n -3n
     meas tran dn_width trig v(dn) val=$&half rise=1 td=26n targ v(dn) val=$&half fall=1 td=26n
     meas tran supply_avg avg i(vsup) from=16.8n to=29.6n
     let reset_ps = (up_width + dn_width)/2*1e12
+    let shortest_ps = min(up_width, dn_width)*1e12
     let supply_ua = -supply_avg*1e6
     echo "reset_ps = $&reset_ps"
+    echo "shortest_ps = $&shortest_ps"
     echo "supply_ua = $&supply_ua"
   end
   destroy all

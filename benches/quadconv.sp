@@ -1,10 +1,12 @@
 Quadrature divider and CML-to-CMOS converters at the lane loads
 
 .include ../spice/quad.sp
+.include ../spice/div2.sp
+.include ../spice/tspc8.sp
 
 .param tper=400p
 * The first window opens at 12 ns, when the AC-coupled clock and converter inputs
-* (time constants near 1.5 ns) have settled to well under a picosecond of edge error.
+* (time constants near 1 and 3 ns) have settled to well under a picosecond of edge error.
 .param window_a=12.0n window_b=14.8n window_c=16.4n window_d=18.0n window_e=19.6n
 
 * SUPPLY AND BIAS
@@ -12,6 +14,8 @@ vsup vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias 20u
 rbias vdd ibias 10meg
+ibiasdiv vdd ibias_div 20u
+rbiasdiv vdd ibias_div 10meg
 
 * CLOCK, CML LEVELS BEHIND 50 OHM
 vclkp srcp 0 pulse({vdd-0.45} {vdd} 0 40p 40p 60p 200p)
@@ -93,15 +97,23 @@ xcloadq q vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcloadib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcloadqb qb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* DIV2 INPUT LOAD, TWO CLOCK GATES AND ITS ROUTE
-xmdivcal0 vss ical vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdivcal1 vss ical vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cwdivcal ical vss 5f
-xmdivcalb0 vss icalb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdivcalb1 vss icalb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* FEEDBACK DIVIDER ON ICAL AND ICALB
+xdiv ical icalb div_out ibias_div vdd vss div2
+xtspc div_out fb vdd vss tspc8
+cwdivcal ical vss 5f  $ route to div2
 cwdivcalb icalb vss 5f
+cfb fb vss 10f  $ PFD input and route
 
-.tran 1p 20.4n
+* START STATE
+* A noiseless simulation of a symmetric latch pair can rest at its balanced point, so the
+* quad, its div2 copy and div2 start from one definite state.
+.ic v(ical)={vdd} v(icalb)={vdd-0.45}
+.ic v(xquad.xdummy.mp)={vdd} v(xquad.xdummy.mn)={vdd-0.45} v(xquad.xdummy.sp)={vdd} v(xquad.xdummy.sn)={vdd-0.45}
+.ic v(xdiv.mp)={vdd} v(xdiv.mn)={vdd-0.45} v(xdiv.sp)={vdd} v(xdiv.sn)={vdd-0.45}
+
+* 200 points an output cycle, since the trim steps are a fraction of a picosecond
+.options method=trap
+.tran 2p 20.4n 0 2p
 
 * FREQUENCY AND SPACING AT CODE 32
 .meas tran t4per trig v(i) val='vdd/2' td=window_a rise=1 targ v(i) val='vdd/2' td=window_a rise=5
@@ -119,64 +131,106 @@ cwdivcalb icalb vss 5f
 .meas tran interval_qib_ps param='((rise_ib-rise_q) - period*floor((rise_ib-rise_q)/period))*1e12'
 .meas tran interval_ibqb_ps param='((rise_qb-rise_ib) - period*floor((rise_qb-rise_ib)/period))*1e12'
 .meas tran interval_qbi_ps param='((rise_i-rise_qb) - period*floor((rise_i-rise_qb)/period))*1e12'
+.meas tran iq_skew_ps param='interval_iq_ps-period*0.25e12'
 .meas tran spacing_mid_ps param='max(max(abs(interval_iq_ps-period*0.25e12), abs(interval_qib_ps-period*0.25e12)), max(abs(interval_ibqb_ps-period*0.25e12), abs(interval_qbi_ps-period*0.25e12)))'
 .meas tran duty_i_pct param='((fall_i-rise_i) - period*floor((fall_i-rise_i)/period))/period*100'
 .meas tran duty_q_pct param='((fall_q-rise_q) - period*floor((fall_q-rise_q)/period))/period*100'
 .meas tran duty_ib_pct param='((fall_ib-rise_ib) - period*floor((fall_ib-rise_ib)/period))/period*100'
 .meas tran duty_qb_pct param='((fall_qb-rise_qb) - period*floor((fall_qb-rise_qb)/period))/period*100'
 .meas tran duty_mid_pct param='max(max(abs(duty_i_pct-50), abs(duty_q_pct-50)), max(abs(duty_ib_pct-50), abs(duty_qb_pct-50)))'
+.meas tran duty_offset_ps param='(duty_q_pct-50)/100*period*1e12'
 .meas tran isup avg i(vsup) from=window_a to='window_a+4*tper'
 .meas tran supply_ma param='-isup*1000'
 
 * TRIM STEPS
-* Each trimmed edge is taken against an untrimmed phase in the same window, so a slow
-* drift of the divider cancels.
-.meas tran rise_i_b when v(i)='vdd/2' td=window_b rise=1
-.meas tran rise_q_b when v(q)='vdd/2' td=window_b rise=1
-.meas tran rise_ib_b when v(ib)='vdd/2' td=window_b rise=1
-.meas tran rise_qb_b when v(qb)='vdd/2' td=window_b rise=1
-.meas tran fall_i_b when v(i)='vdd/2' td=window_b fall=1
-.meas tran high_i_b param='(fall_i_b-rise_i_b) - tper*floor((fall_i_b-rise_i_b)/tper)'
-.meas tran fall_q_b when v(q)='vdd/2' td=window_b fall=1
-.meas tran high_q_b param='(fall_q_b-rise_q_b) - tper*floor((fall_q_b-rise_q_b)/tper)'
-.meas tran lead_i_b param='(rise_ib_b-rise_i_b) - tper*floor((rise_ib_b-rise_i_b)/tper)'
-.meas tran lead_q_b param='(rise_qb_b-rise_q_b) - tper*floor((rise_qb_b-rise_q_b)/tper)'
-.meas tran rise_i_c when v(i)='vdd/2' td=window_c rise=1
-.meas tran rise_q_c when v(q)='vdd/2' td=window_c rise=1
-.meas tran rise_ib_c when v(ib)='vdd/2' td=window_c rise=1
-.meas tran rise_qb_c when v(qb)='vdd/2' td=window_c rise=1
-.meas tran fall_i_c when v(i)='vdd/2' td=window_c fall=1
-.meas tran high_i_c param='(fall_i_c-rise_i_c) - tper*floor((fall_i_c-rise_i_c)/tper)'
-.meas tran fall_q_c when v(q)='vdd/2' td=window_c fall=1
-.meas tran high_q_c param='(fall_q_c-rise_q_c) - tper*floor((fall_q_c-rise_q_c)/tper)'
-.meas tran lead_i_c param='(rise_ib_c-rise_i_c) - tper*floor((rise_ib_c-rise_i_c)/tper)'
-.meas tran lead_q_c param='(rise_qb_c-rise_q_c) - tper*floor((rise_qb_c-rise_q_c)/tper)'
-.meas tran rise_i_d when v(i)='vdd/2' td=window_d rise=1
-.meas tran rise_q_d when v(q)='vdd/2' td=window_d rise=1
-.meas tran rise_ib_d when v(ib)='vdd/2' td=window_d rise=1
-.meas tran rise_qb_d when v(qb)='vdd/2' td=window_d rise=1
-.meas tran fall_i_d when v(i)='vdd/2' td=window_d fall=1
-.meas tran high_i_d param='(fall_i_d-rise_i_d) - tper*floor((fall_i_d-rise_i_d)/tper)'
-.meas tran fall_q_d when v(q)='vdd/2' td=window_d fall=1
-.meas tran high_q_d param='(fall_q_d-rise_q_d) - tper*floor((fall_q_d-rise_q_d)/tper)'
-.meas tran lead_i_d param='(rise_ib_d-rise_i_d) - tper*floor((rise_ib_d-rise_i_d)/tper)'
-.meas tran lead_q_d param='(rise_qb_d-rise_q_d) - tper*floor((rise_qb_d-rise_q_d)/tper)'
-.meas tran rise_i_e when v(i)='vdd/2' td=window_e rise=1
-.meas tran rise_q_e when v(q)='vdd/2' td=window_e rise=1
-.meas tran rise_ib_e when v(ib)='vdd/2' td=window_e rise=1
-.meas tran rise_qb_e when v(qb)='vdd/2' td=window_e rise=1
-.meas tran fall_i_e when v(i)='vdd/2' td=window_e fall=1
-.meas tran high_i_e param='(fall_i_e-rise_i_e) - tper*floor((fall_i_e-rise_i_e)/tper)'
-.meas tran fall_q_e when v(q)='vdd/2' td=window_e fall=1
-.meas tran high_q_e param='(fall_q_e-rise_q_e) - tper*floor((fall_q_e-rise_q_e)/tper)'
-.meas tran lead_i_e param='(rise_ib_e-rise_i_e) - tper*floor((rise_ib_e-rise_i_e)/tper)'
-.meas tran lead_q_e param='(rise_qb_e-rise_q_e) - tper*floor((rise_qb_e-rise_q_e)/tper)'
-.meas tran skew_lsb_ps param='(lead_i_b-lead_i_c)/2*1e12'
-.meas tran skew_range_ps param='(lead_i_d-lead_i_e)*1e12'
-.meas tran duty_lsb_ps param='(high_q_c-high_q_b)/2*1e12'
-.meas tran duty_range_ps param='(high_q_e-high_q_d)*1e12'
-.meas tran duty_rise_shift_ps param='(lead_q_d-lead_q_e)*1e12'
-.meas tran skew_fall_shift_ps param='skew_range_ps + (high_i_e-high_i_d)*1e12'
+* Each trimmed edge is timed against an untrimmed phase in the same window, so a slow
+* drift of the divider cancels. The gaps are taken modulo the period and sit near 100 or
+* 200 ps (I rise to Ib rise, I fall to Qb rise, Q rise to Qb rise, Ib rise to Q fall), so
+* none wraps over the trims' reach. A shift is the edge's move from code 32, positive
+* when the edge comes later.
+.meas tran ri_a when v(i)='vdd/2' td=window_a rise=2
+.meas tran fi_a when v(i)='vdd/2' td=window_a fall=2
+.meas tran rib_a when v(ib)='vdd/2' td=window_a rise=2
+.meas tran rqb_a when v(qb)='vdd/2' td=window_a rise=2
+.meas tran rq_a when v(q)='vdd/2' td=window_a rise=2
+.meas tran fq_a when v(q)='vdd/2' td=window_a fall=2
+.meas tran ilead_a param='(((rib_a)-(ri_a)) - period*floor(((rib_a)-(ri_a))/period))'
+.meas tran ifall_a param='(((rqb_a)-(fi_a)) - period*floor(((rqb_a)-(fi_a))/period))'
+.meas tran qlead_a param='(((rqb_a)-(rq_a)) - period*floor(((rqb_a)-(rq_a))/period))'
+.meas tran qfall_a param='(((fq_a)-(rib_a)) - period*floor(((fq_a)-(rib_a))/period))'
+.meas tran ri_b when v(i)='vdd/2' td=window_b rise=2
+.meas tran fi_b when v(i)='vdd/2' td=window_b fall=2
+.meas tran rib_b when v(ib)='vdd/2' td=window_b rise=2
+.meas tran rqb_b when v(qb)='vdd/2' td=window_b rise=2
+.meas tran rq_b when v(q)='vdd/2' td=window_b rise=2
+.meas tran fq_b when v(q)='vdd/2' td=window_b fall=2
+.meas tran ilead_b param='(((rib_b)-(ri_b)) - period*floor(((rib_b)-(ri_b))/period))'
+.meas tran ifall_b param='(((rqb_b)-(fi_b)) - period*floor(((rqb_b)-(fi_b))/period))'
+.meas tran qlead_b param='(((rqb_b)-(rq_b)) - period*floor(((rqb_b)-(rq_b))/period))'
+.meas tran qfall_b param='(((fq_b)-(rib_b)) - period*floor(((fq_b)-(rib_b))/period))'
+.meas tran ri_c when v(i)='vdd/2' td=window_c rise=2
+.meas tran fi_c when v(i)='vdd/2' td=window_c fall=2
+.meas tran rib_c when v(ib)='vdd/2' td=window_c rise=2
+.meas tran rqb_c when v(qb)='vdd/2' td=window_c rise=2
+.meas tran rq_c when v(q)='vdd/2' td=window_c rise=2
+.meas tran fq_c when v(q)='vdd/2' td=window_c fall=2
+.meas tran ilead_c param='(((rib_c)-(ri_c)) - period*floor(((rib_c)-(ri_c))/period))'
+.meas tran ifall_c param='(((rqb_c)-(fi_c)) - period*floor(((rqb_c)-(fi_c))/period))'
+.meas tran qlead_c param='(((rqb_c)-(rq_c)) - period*floor(((rqb_c)-(rq_c))/period))'
+.meas tran qfall_c param='(((fq_c)-(rib_c)) - period*floor(((fq_c)-(rib_c))/period))'
+.meas tran ri_d when v(i)='vdd/2' td=window_d rise=2
+.meas tran fi_d when v(i)='vdd/2' td=window_d fall=2
+.meas tran rib_d when v(ib)='vdd/2' td=window_d rise=2
+.meas tran rqb_d when v(qb)='vdd/2' td=window_d rise=2
+.meas tran rq_d when v(q)='vdd/2' td=window_d rise=2
+.meas tran fq_d when v(q)='vdd/2' td=window_d fall=2
+.meas tran ilead_d param='(((rib_d)-(ri_d)) - period*floor(((rib_d)-(ri_d))/period))'
+.meas tran ifall_d param='(((rqb_d)-(fi_d)) - period*floor(((rqb_d)-(fi_d))/period))'
+.meas tran qlead_d param='(((rqb_d)-(rq_d)) - period*floor(((rqb_d)-(rq_d))/period))'
+.meas tran qfall_d param='(((fq_d)-(rib_d)) - period*floor(((fq_d)-(rib_d))/period))'
+.meas tran ri_e when v(i)='vdd/2' td=window_e rise=2
+.meas tran fi_e when v(i)='vdd/2' td=window_e fall=2
+.meas tran rib_e when v(ib)='vdd/2' td=window_e rise=2
+.meas tran rqb_e when v(qb)='vdd/2' td=window_e rise=2
+.meas tran rq_e when v(q)='vdd/2' td=window_e rise=2
+.meas tran fq_e when v(q)='vdd/2' td=window_e fall=2
+.meas tran ilead_e param='(((rib_e)-(ri_e)) - period*floor(((rib_e)-(ri_e))/period))'
+.meas tran ifall_e param='(((rqb_e)-(fi_e)) - period*floor(((rqb_e)-(fi_e))/period))'
+.meas tran qlead_e param='(((rqb_e)-(rq_e)) - period*floor(((rqb_e)-(rq_e))/period))'
+.meas tran qfall_e param='(((fq_e)-(rib_e)) - period*floor(((fq_e)-(rib_e))/period))'
+
+* skew on I, codes 31 (b), 33 (c), 0 (d) and 63 (e)
+.meas tran skew_rise_31_ps param='(ilead_a-ilead_b)*1e12'
+.meas tran skew_rise_33_ps param='(ilead_a-ilead_c)*1e12'
+.meas tran skew_rise_0_ps param='(ilead_a-ilead_d)*1e12'
+.meas tran skew_rise_63_ps param='(ilead_a-ilead_e)*1e12'
+.meas tran skew_fall_0_ps param='(ifall_a-ifall_d)*1e12'
+.meas tran skew_fall_63_ps param='(ifall_a-ifall_e)*1e12'
+.meas tran skew_lsb_ps param='(skew_rise_33_ps-skew_rise_31_ps)/2'
+.meas tran skew_range_ps param='skew_rise_63_ps-skew_rise_0_ps'
+.meas tran skew_fall_shift_ps param='skew_fall_63_ps-skew_fall_0_ps'
+
+* duty on Q, same codes
+.meas tran duty_fall_31_ps param='(qfall_b-qfall_a)*1e12'
+.meas tran duty_fall_33_ps param='(qfall_c-qfall_a)*1e12'
+.meas tran duty_fall_0_ps param='(qfall_d-qfall_a)*1e12'
+.meas tran duty_fall_63_ps param='(qfall_e-qfall_a)*1e12'
+.meas tran duty_rise_0_ps param='(qlead_a-qlead_d)*1e12'
+.meas tran duty_rise_63_ps param='(qlead_a-qlead_e)*1e12'
+.meas tran duty_lsb_ps param='(duty_fall_33_ps-duty_fall_31_ps)/2'
+.meas tran duty_range_ps param='duty_fall_63_ps-duty_rise_63_ps-duty_fall_0_ps+duty_rise_0_ps'
+.meas tran duty_rise_shift_ps param='duty_rise_63_ps-duty_rise_0_ps'
+
+* DUTY RANGE MARGIN
+* The high time must be trimmable by the code-32 offset plus three sigma of converter
+* mismatch either way, with a third of the reach to spare. Three sigma of the high time is
+* 8.1 ps at tt and 14.0 ps at ss over six fixed-seed mismatch samples of the quad (24
+* converters). The ss figure is taken below 1.75 V and the tt figure above, so ff uses tt's.
+.param duty_mismatch_ps={vdd < 1.75 ? 14.0 : 8.1}
+.meas tran duty_reach_down_ps param='duty_rise_0_ps-duty_fall_0_ps'
+.meas tran duty_reach_up_ps param='duty_fall_63_ps-duty_rise_63_ps'
+.meas tran duty_range_margin param='min(1-(duty_offset_ps+duty_mismatch_ps)/duty_reach_down_ps, 1-(duty_mismatch_ps-duty_offset_ps)/duty_reach_up_ps)'
+.meas tran duty_range_margin_nominal param='min(1-max(duty_offset_ps,0)/duty_reach_down_ps, 1-max(-duty_offset_ps,0)/duty_reach_up_ps)'
 
 .control
 set num_threads=1

@@ -13,6 +13,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+def run_ngspice(folder, name, lines):
+    """Writes the deck name.sp in folder and runs it in batch; returns ngspice's printout, kept in name.log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    found = FAILURE.search(text)
+    if done.returncode or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice run {name} failed ({reason}); see {name}.log")
+    return text
+
+
 class Corner:
     def __init__(self, environ=os.environ):
         try:
@@ -40,7 +54,9 @@ class Corner:
         step, stop, largest = tran
         control = [f"stop when {condition}" for condition in stops]
         for number, case in enumerate(cases):
-            control += [f"alter {source} dc = {value:.6g}" for source, value in case.items()]
+            # a list sets a source's whole vector, as in @vband0[pwl]
+            control += [f"alter {source} = [ {' '.join(f'{v:.6g}' for v in value)} ]" if isinstance(value, (list, tuple))
+                        else f"alter {source} dc = {value:.6g}" for source, value in case.items()]
             control += [f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}", f"wrdata {name}_{number}.txt {' '.join(probes)}", "destroy all"]
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in includes]
@@ -48,15 +64,25 @@ class Corner:
         lines += control + [".endc", ".end"]
         for number in range(len(cases)):
             (self.folder / f"{name}_{number}.txt").unlink(missing_ok=True)
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        found = FAILURE.search(done.stdout + done.stderr)
-        if done.returncode or found:
-            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-            raise SimulationError(f"ngspice run {name} failed ({reason}); see {name}.log")
+        run_ngspice(self.folder, name, lines)
         try:
             return [read_wrdata(self.folder / f"{name}_{number}.txt") for number in range(len(cases))]
+        except MeasureError as error:
+            raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None
+
+    def script(self, name, body, control, output=None, includes=()):
+        """One ngspice run with the caller's own control lines; returns the waveforms that they wrdata into output
+        (None when they write none) and ngspice's printout."""
+        lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in includes]
+        lines += [body, ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        lines += list(control) + [".endc", ".end"]
+        if output:
+            (self.folder / output).unlink(missing_ok=True)
+        text = run_ngspice(self.folder, name, lines)
+        if not output:
+            return None, text
+        try:
+            return read_wrdata(self.folder / output), text
         except MeasureError as error:
             raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None

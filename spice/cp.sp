@@ -26,7 +26,7 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * Vref across Rcp. Rcp is two copies of R1 in series, so Icp x R1 depends on vdd alone.
 xmva vref_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 uA tail
-xmv1 vref_mirror vref vref_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  $ wide for low Vgs, leaves the tail 0.2 V at ss and -40 C
+xmv1 vref_mirror vref vref_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87  $ wide for low Vgs, leaves the tail 0.24 V at ss (125 C) and 0.16 V at ss and -40 C
 xmv2 follower_gate rcp vref_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
 xmv3 vref_mirror vref_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low Vsg keeps the output side in saturation
 xmv4 follower_gate vref_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -13,8 +13,8 @@ xfb3 fb_buf fb_bar vdd vss pfd_inv wn=0.65 wp=1.3 l=0.15
 * The core fires on the falling edge of ref_bar, that is on the rising edge of ref.
 xup1 ref_bar up_bar up_arm vdd vss pfd_nand2
 xup2 up_arm up_hold up_set vdd vss pfd_nand2
-xup3 up_set reset_bar up_hold vdd vss pfd_nand2
-xup4 up_arm up_set reset_bar up_bar vdd vss pfd_nand3
+xup3 up_set reset_up_bar up_hold vdd vss pfd_nand2
+xup4 up_arm up_set reset_up_bar up_bar vdd vss pfd_nand3
 
 * DOWN STATE
 xdn1 fb_bar dn_bar dn_arm vdd vss pfd_nand2
@@ -23,32 +23,38 @@ xdn3 dn_set reset_bar dn_hold vdd vss pfd_nand2
 xdn4 dn_arm dn_set reset_bar dn_bar vdd vss pfd_nand3
 
 * RESET
-* Two inverters hold the reset back so that the shortest up or dn pulse is about
-* 150 ps and full swing, which keeps the pump out of its dead zone. The arm inputs,
-* the last to arrive, sit side by side at the foot of the stack so that both sides
-* see nearly the same delay.
+* Two inverters hold the reset back so that the shortest up or dn pulse, with the
+* pump as load, is about 157 ps at tt (113 ps at ff, 221 ps at ss) and full swing,
+* which keeps the pump out of its dead zone. The arm inputs, the last to arrive, sit
+* side by side at the foot of the stack so that both sides see nearly the same delay.
+* The up half takes its reset through a short poly resistor, so up ends about 30 ps
+* after dn. The pump moves more charge through its dn switch than its up switch as
+* they toggle, and the longer up pulse cancels that, so the static phase offset at
+* vdd/2 stays within 3 ps at every corner. A resistor tracks the pump better than a
+* gate delay.
 xreset up_set dn_set up_arm dn_arm reset_early vdd vss pfd_nand4
 xdelay1 reset_early reset_mid vdd vss pfd_inv wn=0.65 wp=1.6 l=0.15 ; sets the pulse width, 50 ps
 xdelay2 reset_mid reset_bar vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; drives four gates over both halves
 cw_reset reset_bar vss 2f ; runs across both halves
+xrreset reset_bar reset_up_bar vss sky130_fd_pr__res_high_po_0p35 l=1.5 ; sets the up pulse's extra width
 
 * UP DRIVERS
-xupa up_bar up_a vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15 ; must pass a 150 ps pulse
+xupa up_bar up_a vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15 ; must pass a 110 ps pulse
 xupb up_a up_mid vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15
-xupc up_mid up vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; 10 fF switch gate
+xupc up_mid up vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; pfet switch gate, 11 fF off, 18 fF on
 xupt up_a up_pass vdd vss pfd_pass ; matches the delay of xupb
-xupd up_pass upb vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; 10 fF switch gate
+xupd up_pass upb vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; pfet switch gate, 11 fF off, 18 fF on
 xupx1 up_mid up_pass vdd vss pfd_inv wn=0.42 wp=0.42 l=0.3 ; weak pair aligns up and upb, never holds a pulse
 xupx2 up_pass up_mid vdd vss pfd_inv wn=0.42 wp=0.42 l=0.3
 cw_up up vss 2f ; route to the pump
 cw_upb upb vss 2f
 
 * DOWN DRIVERS
-xdna dn_bar dn_a vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15 ; must pass a 150 ps pulse
+xdna dn_bar dn_a vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15 ; must pass a 110 ps pulse
 xdnb dn_a dn_mid vdd vss pfd_inv wn=1.0 wp=2.5 l=0.15
-xdnc dn_mid dn vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; 10 fF switch gate
+xdnc dn_mid dn vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; nfet switch gate, 7 fF off, 11 fF on
 xdnt dn_a dn_pass vdd vss pfd_pass ; matches the delay of xdnb
-xdnd dn_pass dnb vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; 10 fF switch gate
+xdnd dn_pass dnb vdd vss pfd_inv wn=1.5 wp=3.5 l=0.15 ; nfet switch gate, 7 fF off, 11 fF on
 xdnx1 dn_mid dn_pass vdd vss pfd_inv wn=0.42 wp=0.42 l=0.3 ; weak pair aligns dn and dnb, never holds a pulse
 xdnx2 dn_pass dn_mid vdd vss pfd_inv wn=0.42 wp=0.42 l=0.3
 cw_dn dn vss 2f ; route to the pump

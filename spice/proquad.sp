@@ -19,13 +19,17 @@ xpll ref iref en preset band0 band1 band2 band3
 + clk_i clk_q clk_ib clk_qb phase_slip vc_low vc_high vdda vssa pll_top
 
 * SPACING MONITOR
-xtap clk_i clk_q clk_ib clk_qb mon_arm mon_sel0 mon_sel1 mon_sel1 mon_pol mon_chop start stop vdda vssa mon_tap
-xdly start start_late mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 vdda vssa mon_dly
-xta start_late stop amp_start amp_stop mon_bypass vdda vssa mon_ta
-xvro amp_start amp_stop mon_rst mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa mon_vro
+xtap clk_i clk_q clk_ib clk_qb mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_start mon_stop mon_vb vdda vssa mon_tap
+xdly mon_start mon_stop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6 mon_start_late
++ mon_stop_late vdda vssa mon_dly
+xta mon_start_late mon_stop_late mon_arm mon_chop mon_bypass mon_vb mon_amp_start mon_amp_stop vdda vssa mon_ta
+xvro mon_amp_start mon_amp_stop mon_rst mon_chop mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5
++ mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa mon_vro
 
 * WIRE LOADS
 * Taps sit beside the converters, the rest of the monitor beside the logic.
-cw_start start vssa 10f
-cw_stop stop vssa 10f
+cw_start mon_start vssa 10f
+cw_stop mon_stop vssa 10f
+cw_late_start mon_start_late vssa 10f
+cw_late_stop mon_stop_late vssa 10f
 .ends proquad

@@ -41,17 +41,45 @@ def test_overlap_of_a_band_that_does_not_tune_fails():
         vco.overlap([5.0, 5.0], [4.9, 5.1])
 
 
-# OSCILLATOR GAIN
+# BAND ROWS
 
-def test_slope_of_a_known_parabola():
-    curve = [(x, 5e9 + 90e6 * (x - 0.9) - 20e6 * (x - 0.9) ** 2) for x in (0.8, 0.9, 1.05)]
-    assert vco.slope(curve, 0.9) == pytest.approx(90e6)
-    assert vco.slope(curve, 1.0) == pytest.approx(90e6 - 4e6)
+def band_table(spans):
+    return {band: {0.4: low, 1.35: high} for band, (low, high) in enumerate(spans)}
 
 
-def test_slope_keeps_its_sign():
-    curve = [(x, 5e9 - 90e6 * x) for x in (0.8, 0.9, 1.0)]
-    assert vco.slope(curve, 0.9) == pytest.approx(-90e6)
+def test_band_rows_of_a_known_table():
+    # 16 bands of 100 MHz each, 60 MHz apart, band 0 the fastest: every overlap is 40 %
+    spans = [(5.40e9 - 60e6 * band, 5.50e9 - 60e6 * band) for band in range(16)]
+    figures = vco.figures_of(band_table(spans), 0.4, 1.35)
+    assert figures["fmax_ghz"] == pytest.approx(5.50)
+    assert figures["fmin_ghz"] == pytest.approx(5.40 - 0.06 * 15)
+    assert figures["overlap_min"] == pytest.approx(0.4)
+    assert figures["kvco_mhz_per_v"] == pytest.approx(100 / 0.95)
+
+
+def test_band_rows_find_the_one_narrow_overlap_wherever_it_is():
+    for gap in (3, 11):
+        spans = [(5.40e9 - 60e6 * band, 5.50e9 - 60e6 * band) for band in range(16)]
+        spans = [(low - 30e6, high - 30e6) if band > gap else (low, high) for band, (low, high) in enumerate(spans)]
+        assert vco.figures_of(band_table(spans), 0.4, 1.35)["overlap_min"] == pytest.approx(0.1)
+
+
+def test_band_rows_keep_a_falling_gain_negative():
+    spans = [(5.50e9 - 60e6 * band, 5.40e9 - 60e6 * band) for band in range(16)]
+    assert vco.figures_of(band_table(spans), 0.4, 1.35)["kvco_mhz_per_v"] == pytest.approx(-100 / 0.95)
+
+
+def test_band_rows_without_a_band_fail():
+    table = band_table([(5.4e9 - 60e6 * band, 5.5e9 - 60e6 * band) for band in range(16)])
+    del table[7]
+    with pytest.raises(MeasureError):
+        vco.figures_of(table, 0.4, 1.35)
+
+
+def test_bands_pair_only_across_bit_0():
+    groups = loop.chains(range(16))
+    assert sorted(band for group in groups for band in group) == list(range(16))
+    assert all(len(group) == 2 and group[1] == group[0] + 1 and group[0] % 2 == 0 for group in groups)
 
 
 # LOOP FIGURES
@@ -86,6 +114,23 @@ def test_settle_figures_see_an_early_feedback_as_large():
     assert figures["phase_error_mean_ps"] == pytest.approx(-25, abs=0.1)
 
 
+def test_settle_figures_take_the_worst_of_unequal_errors():
+    # feedback wanders over the last 20 cycles, worst -21 ps in the middle, neither first nor last
+    tref = loop.TREF
+    waves = settled_waves(0.0, 0.0)
+    t = waves["time"]
+    offsets = [14, 5, -3, 6, 2, 5, 4, 3, 1, -21, 2, 6, 5, 4, -2, 3, 5, 6, 4, 9]
+    fb = np.zeros_like(t)
+    for k in range(1, 24):
+        offset = offsets[k - 4] * 1e-12 if k >= 4 else 0.0
+        window = (t >= (k - 0.25) * tref) & (t < (k + 0.75) * tref)
+        fb[window] = clock(t, tref + offset, tref)[window]
+    waves["v(fb)"] = fb
+    figures = loop.settle_figures(waves, 1.8, 24 * tref)
+    assert figures["phase_error_ps"] == pytest.approx(21, abs=0.1)
+    assert figures["phase_error_mean_ps"] == pytest.approx(np.mean(offsets), abs=0.1)
+
+
 def test_settle_figures_without_feedback_fail():
     waves = settled_waves(0.0, 0.0)
     waves["v(fb)"] = np.zeros_like(waves["time"])
@@ -93,51 +138,231 @@ def test_settle_figures_without_feedback_fail():
         loop.settle_figures(waves, 1.8, 24 * loop.TREF)
 
 
-def ten_waves(cycles_per_reference, lag, integral_shift):
-    # oscillator as a sine, fb and ref 6.4 ns clocks from 0.5 ns, the integrator ramping
+# TEN-CYCLE RUN
+
+TT_LOOP = {"icp": 200e-6, "r1": 15e3, "c1": 39e-12, "c2": 1.6e-12, "kvco": 90e6}
+
+
+def test_linear_prediction_spreads_each_correction_through_r1_c2():
+    # the linear loop at tt brings 60 ps to about 39 ps in ten cycles, where a single pole would give 29 ps
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    assert len(errors) == 11
+    assert errors[-1] == pytest.approx(39e-12, abs=1.5e-12)
+    assert np.all(np.diff(errors) < 0)
+
+
+def test_linear_prediction_follows_the_sign_of_the_error_and_the_gain():
+    late = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    early = loop.predicted_errors(-60e-12, 10, **TT_LOOP)
+    assert early == pytest.approx(-late)
+    wrong = loop.predicted_errors(60e-12, 10, **{**TT_LOOP, "kvco": -90e6})
+    assert wrong[-1] > 60e-12
+
+
+def ten_waves(errors, per_cycle=32, delay=0.73e-9, first=3e-9):
+    """Reference edges one period apart from first, fb at each plus its error, and a tank whose phase runs
+    per_cycle cycles between fb edges, rising delay before each fb edge's multiple of the cycle count."""
     tref = loop.TREF
-    stop = 12 * tref
+    cycles = len(errors) - 1
+    stop = first + (cycles + 0.4) * tref
     t = np.arange(0, stop, 2e-12)
-    outp = 0.9 + 0.5 * np.sin(2 * np.pi * cycles_per_reference / tref * (t - 0.3e-9))
-    return {"time": t, "v(ref)": clock(t, 0.5e-9, tref), "v(xip.xpll.fb)": clock(t, 0.5e-9 + lag, tref),
-            "v(xip.xpll.outp)": outp, "v(xip.xpll.outn)": 1.8 - outp,
-            "v(xip.xpll.vctrl)": np.full_like(t, 0.9), "v(xip.xpll.xlf.nz)": 0.9 + integral_shift * t / stop}
+    ref_edges = first + tref * np.arange(cycles + 1)
+    fb_edges = ref_edges + np.asarray(errors)
+    # one fb period before and after, at the same spacing, so the tank runs over the whole run
+    knots = np.concatenate([[fb_edges[0] - 2 * tref], fb_edges, [fb_edges[-1] + 2 * tref]]) - delay
+    phase = np.interp(t, knots, per_cycle * np.array([-2.0, *range(cycles + 1), cycles + 2]))
+    outp = 0.9 + 0.5 * np.sin(2 * np.pi * phase)
+    fb = np.zeros_like(t)
+    for edge in fb_edges:
+        fb = np.maximum(fb, clock(t, edge, 1.0) * (t < edge + tref / 2))
+    ref = np.zeros_like(t)
+    for edge in ref_edges:
+        ref = np.maximum(ref, clock(t, edge, 1.0) * (t < edge + tref / 2))
+    return {"time": t, "v(ref)": ref, "v(xip.xpll.fb)": fb, "v(xip.xpll.outp)": outp, "v(xip.xpll.outn)": 1.8 - outp}
 
 
-def test_ten_figures_count_32_cycles_and_a_right_correction():
-    figures = loop.ten_figures(ten_waves(32.0, 60e-12, 2e-3), 1.8, 88e6)
+def test_ten_figures_pass_a_loop_that_corrects_as_predicted():
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    figures = loop.ten_figures(ten_waves(errors), 1.8, TT_LOOP)
     assert figures["count_error"] == 0
+    assert figures["count_min"] == figures["count_max"] == 32
     assert figures["correction_ok"] == 1
-    assert figures["phase_start_ps"] == pytest.approx(60, abs=1)
+    assert figures["phase_start_ps"] == pytest.approx(60, abs=0.5)
+    assert figures["phase_end_ps"] == pytest.approx(errors[-1] * 1e12, abs=0.5)
 
 
-def test_ten_figures_catch_an_oscillator_at_half_speed():
-    figures = loop.ten_figures(ten_waves(16.0, 60e-12, 2e-3), 1.8, 88e6)
-    assert figures["count_error"] == 16
+def test_ten_figures_fail_a_loop_that_does_not_correct():
+    figures = loop.ten_figures(ten_waves([60e-12] * 11), 1.8, TT_LOOP)
+    assert figures["correction_ok"] == 0
+    assert figures["count_error"] == 0
 
 
-def test_ten_figures_catch_a_correction_of_the_wrong_sign():
-    assert loop.ten_figures(ten_waves(32.0, 60e-12, -2e-3), 1.8, 88e6)["correction_ok"] == 0
-    # the same move is right when the oscillator's gain is negative
-    assert loop.ten_figures(ten_waves(32.0, 60e-12, -2e-3), 1.8, -88e6)["correction_ok"] == 1
+def test_ten_figures_fail_a_correction_of_the_wrong_sign():
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    growing = 120e-12 - errors
+    assert loop.ten_figures(ten_waves(growing), 1.8, TT_LOOP)["correction_ok"] == 0
+    # the right move read with the gain's sign slipped
+    assert loop.ten_figures(ten_waves(errors), 1.8, {**TT_LOOP, "kvco": -90e6})["correction_ok"] == 0
 
 
-def test_ten_figures_with_early_feedback_want_the_integrator_down():
-    assert loop.ten_figures(ten_waves(32.0, -60e-12, -2e-3), 1.8, 88e6)["correction_ok"] == 1
-    assert loop.ten_figures(ten_waves(32.0, -60e-12, 2e-3), 1.8, 88e6)["correction_ok"] == 0
+def test_ten_figures_fail_a_correction_under_half_the_prediction():
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    weak = 60e-12 - 0.4 * (60e-12 - errors)
+    assert loop.ten_figures(ten_waves(weak), 1.8, TT_LOOP)["correction_ok"] == 0
+    strong = 60e-12 - 0.6 * (60e-12 - errors)
+    assert loop.ten_figures(ten_waves(strong), 1.8, TT_LOOP)["correction_ok"] == 1
+
+
+def test_ten_figures_with_early_feedback_want_it_later():
+    errors = loop.predicted_errors(-60e-12, 10, **TT_LOOP)
+    assert loop.ten_figures(ten_waves(errors), 1.8, TT_LOOP)["correction_ok"] == 1
+    assert loop.ten_figures(ten_waves(-120e-12 - errors), 1.8, TT_LOOP)["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("per_cycle, error", [(33, 1), (31, 1), (16, 16)])
+def test_ten_figures_count_real_edges(per_cycle, error):
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    assert loop.ten_figures(ten_waves(errors, per_cycle=per_cycle), 1.8, TT_LOOP)["count_error"] == error
+
+
+def test_ten_figures_count_32_with_a_tank_edge_beside_the_first_reference_edge():
+    # the correction moves the tank 21 ps against the reference, across the edge 3 ps after it
+    errors = loop.predicted_errors(60e-12, 10, **TT_LOOP)
+    waves = ten_waves(errors, delay=57e-12)
+    assert loop.ten_figures(waves, 1.8, TT_LOOP)["count_error"] == 0
 
 
 def test_ten_figures_without_enough_reference_edges_fail():
-    waves = ten_waves(32.0, 60e-12, 2e-3)
-    waves["v(ref)"][waves["time"] > 5 * loop.TREF] = 0.0
+    waves = ten_waves(loop.predicted_errors(60e-12, 10, **TT_LOOP))
+    waves["v(ref)"][waves["time"] > 3e-9 + 5.5 * loop.TREF] = 0.0
     with pytest.raises(loop.SimulationError):
-        loop.ten_figures(waves, 1.8, 88e6)
+        loop.ten_figures(waves, 1.8, TT_LOOP)
 
 
-def test_ten_figures_count_a_slightly_slow_oscillator_as_32():
-    # 0.2 % slow: 31.94 cycles a reference cycle, which edge counting in each window reads as 31 at times
-    assert loop.ten_figures(ten_waves(31.94, 60e-12, 2e-3), 1.8, 88e6)["count_error"] == 0
+def test_ten_figures_without_feedback_fail():
+    waves = ten_waves(loop.predicted_errors(60e-12, 10, **TT_LOOP))
+    waves["v(xip.xpll.fb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.SimulationError):
+        loop.ten_figures(waves, 1.8, TT_LOOP)
 
 
-def test_ten_figures_catch_one_cycle_too_many():
-    assert loop.ten_figures(ten_waves(33.0, 60e-12, 2e-3), 1.8, 88e6)["count_error"] == 1
+# IN-PLACE READING
+
+def in_place_waves(error_ppm, moved=False, prefix="xip.xpll."):
+    tref = loop.TREF
+    first = 4.4e-9
+    stop = first + (12.5 if moved else loop.SETTLE_CYCLES + 0.8) * tref
+    t = np.arange(0, stop, 2e-12)
+    frequency = loop.FTARGET * (1 + error_ppm * 1e-6)
+    outp = 0.9 + 0.5 * np.sin(2 * np.pi * frequency * (t - first + 0.73e-9))
+    ref = clock(t, first, tref)
+    fb = clock(t, first + 5e-12, loop.RATIO / frequency)
+    return {"time": t, "v(ref)": ref, f"v({prefix}fb)": fb, f"v({prefix}outp)": outp, f"v({prefix}outn)": 1.8 - outp}
+
+
+@pytest.mark.parametrize("error_ppm", [12.0, -30.0])
+def test_in_place_reading_of_a_known_offset(error_ppm):
+    reading, fb_first, moved = loop.in_place_reading(in_place_waves(error_ppm), 1.8)
+    assert reading == pytest.approx(error_ppm, abs=0.5)
+    assert fb_first == pytest.approx(4.405e-9, abs=1e-13)
+    assert not moved
+
+
+def test_in_place_reading_sees_the_run_go_on():
+    assert loop.in_place_reading(in_place_waves(3.0, moved=True), 1.8)[2]
+
+
+def test_in_place_reading_without_feedback_fails():
+    waves = in_place_waves(3.0)
+    waves["v(xip.xpll.fb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.SimulationError):
+        loop.in_place_reading(waves, 1.8)
+
+
+def test_in_place_reading_of_pll_top_alone():
+    reading, fb_first, moved = loop.in_place_reading(in_place_waves(-15.0, prefix=loop.TOP), 1.8, loop.TOP)
+    assert reading == pytest.approx(-15.0, abs=0.5)
+    assert fb_first == pytest.approx(4.405e-9, abs=1e-13)
+    assert not moved
+
+
+def test_in_place_reading_of_pll_top_does_not_read_the_whole_ip():
+    with pytest.raises(KeyError):
+        loop.in_place_reading(in_place_waves(3.0), 1.8, loop.TOP)
+
+
+def test_pll_top_run_stops_after_its_reading():
+    alone = "\n".join(loop.in_place_control(1.8, 5e-9, "top.txt", loop.TOP, go_on=False))
+    whole = "\n".join(loop.in_place_control(1.8, 5e-9, "ten.txt"))
+    assert "resume" not in alone and "alter" not in alone
+    assert "v(xpll.fb)" in alone and "xip." not in alone
+    assert "resume" in whole and "v(xip.xpll.fb)" in whole
+
+
+# NEWTON STEP ON VCTRL
+
+GAIN = 100e6
+
+
+@pytest.mark.parametrize("readings", [[(1.000, -30.0), (1.004, 30.0)], [(1.004, 30.0), (1.000, -30.0)]])
+def test_secant_slope_of_two_readings(readings):
+    # 60 ppm of 5 GHz over 4 mV
+    assert loop.secant_slope(readings, GAIN) == pytest.approx(75e6)
+
+
+def test_secant_slope_takes_the_newest_pair():
+    assert loop.secant_slope([(1.000, -30.0), (1.004, 30.0), (1.008, 80.0)], GAIN) == pytest.approx(62.5e6)
+
+
+def test_secant_slope_skips_a_repeated_level():
+    assert loop.secant_slope([(1.000, -30.0), (1.004, 30.0), (1.004, 28.0)], GAIN) == pytest.approx(75e6)
+
+
+def test_secant_slope_stays_within_reach_of_the_fit():
+    assert loop.secant_slope([(1.000, 0.0), (1.001, 100.0)], GAIN) == pytest.approx(1.2 * GAIN)
+    assert loop.secant_slope([(1.000, 10.0), (1.004, -10.0)], GAIN) == pytest.approx(0.5 * GAIN)
+
+
+def test_secant_slope_of_one_reading_is_the_fit():
+    assert loop.secant_slope([(1.000, 40.0)], GAIN) == GAIN
+
+
+# DIVIDER DELAY
+
+def divider_waves(stage_delays, tank_period=200e-12, stop=16e-9):
+    """Each stage a clock at its own division of the tank, its edges stage_delays after the edge that clocks
+    it; the tank and buffer differential, the latches differential, the tspc nodes single-ended."""
+    t = np.arange(0, stop, 1e-12)
+    origin = 0.31e-9
+    names = ["tank", "buffer", "quad latch", "divider latch", "div1250", "xtspc8.c2", "xtspc8.c3", "fb"]
+    divisions = [1, 1, 2, 4, 4, 8, 16, 32]
+    # the tank and the buffer clock the next stage on their falling edges, the others on their rising edges
+    starts, start = [], origin
+    for delay in [0.0, *stage_delays]:
+        start += delay
+        starts.append(start)
+    waves = {"time": t}
+    for name, division, start in zip(names, divisions, starts):
+        period = division * tank_period
+        waves[name] = clock(t, start - (period / 2 if name in ("tank", "buffer") else 0.0), period)
+    waves["v(outp)"], waves["v(outn)"] = waves["tank"], 1.8 - waves["tank"]
+    waves["v(clkp)"], waves["v(clkn)"] = waves["buffer"], 1.8 - waves["buffer"]
+    waves["v(ical)"], waves["v(icalb)"] = waves["quad latch"], 1.8 - waves["quad latch"]
+    waves["v(xdiv2.sp)"], waves["v(xdiv2.sn)"] = waves["divider latch"], 1.8 - waves["divider latch"]
+    for name in ("div1250", "xtspc8.c2", "xtspc8.c3", "fb"):
+        waves[f"v({name})"] = waves[name]
+    return waves
+
+
+def test_divider_delay_adds_every_stage():
+    delays = [25e-12, 60e-12, 150e-12, 180e-12, 90e-12, 100e-12, 130e-12]
+    waves = divider_waves(delays)
+    assert loop.divider_delay(waves["time"], waves, 1.8, 200e-12) == pytest.approx(sum(delays), abs=1e-13)
+
+
+def test_divider_delay_without_the_clocking_edge_fails():
+    delays = [25e-12, 60e-12, 150e-12, 180e-12, 90e-12, 100e-12, 130e-12]
+    waves = divider_waves(delays)
+    waves["v(div1250)"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.SimulationError):
+        loop.divider_delay(waves["time"], waves, 1.8, 200e-12)

@@ -98,6 +98,19 @@ def test_duty_of_known_clock():
     assert waveform.duty(t, v, 0.9) == pytest.approx((194e-12 + 20e-12) / 400e-12, abs=1e-4)
 
 
+@pytest.mark.parametrize("high, expected", [(160e-12, 0.45), (200e-12, 0.55)])
+def test_duty_on_either_side_of_half(high, expected):
+    # the high time at 0.9 V is the flat top plus one edge
+    t, v = square(400e-12, high, 4e-9, delay=30e-12)
+    assert waveform.duty(t, v, 0.9) == pytest.approx(expected, abs=2e-4)
+
+
+def test_duty_of_a_clock_that_starts_high():
+    t, v = square(400e-12, 160e-12, 4e-9)
+    inside = t > 100e-12
+    assert waveform.duty(t[inside], v[inside], 0.9) == pytest.approx(0.45, abs=2e-4)
+
+
 def test_duty_tells_high_from_low():
     t, v = square(400e-12, 100e-12, 4e-9)
     assert waveform.duty(t, v, 0.9) < 0.4
@@ -117,6 +130,22 @@ def test_phase_error_ignores_feedback_half_a_period_away():
     reference = np.arange(2) * 6.4e-9
     with pytest.raises(MeasureError):
         waveform.phase_errors(reference, np.array([3.3e-9 + 6.4e-9 * 5]))
+
+
+def test_phase_error_window_is_half_a_period():
+    # edges 0.45 of a period from a reference edge count, those 0.55 away do not
+    period = 6.4e-9
+    reference = np.arange(4) * period
+    feedback = np.array([0.45, 2.55]) * period
+    errors = waveform.phase_errors(reference, feedback)
+    assert errors == pytest.approx([0.45 * period, -0.45 * period], abs=1e-15)
+
+
+def test_phase_error_window_follows_the_reference_period():
+    period = 1.6e-9
+    reference = np.arange(4) * period
+    errors = waveform.phase_errors(reference, np.array([0.4, 2.6]) * period)
+    assert errors == pytest.approx([0.4 * period, -0.4 * period], abs=1e-15)
 
 
 def test_worst_picks_largest_magnitude_in_either_order():

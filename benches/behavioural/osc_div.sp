@@ -11,8 +11,10 @@ cdev dev vss 1n
 rdev dev vss 1e15
 
 * DIVIDERS
-* fb rises when the total phase passes a multiple of the ratio. phase0 holds the
-* fitted divider delay and the start phase.
+* fb rises when the total phase passes a multiple of the ratio. phase0 is the start
+* phase alone. The dividers' delay (about 0.7 ns at tt, fitted by the loop bench for
+* the loop model) is left out, because a constant delay only moves every fb edge,
+* which the start phase places anyway, and costs 0.2 deg at the loop's crossover.
 bfb fbint vss v = 0.5*vhigh*(1 + tanh(40*sin(6.283185307179586*(fcentre*time + v(dev) + phase0)/ratio)))
 rfb fbint fb 100
 .ends osc_div

@@ -1,0 +1,4 @@
+from .estimate import estimate
+from .loop import LoopError
+
+__all__ = ["estimate", "LoopError"]

@@ -17,14 +17,17 @@ calibration can trim every phase's skew and duty.
               +---|--------|--|--------------------+-------+          +------+            +-----------------------------+
              fb   |        |  |                                                           | mon_tap -> mon_dly ->       |
                   v        |  v                                                           | mon_ta -> mon_vro           |
- ref/2      +----------------------------------------------------------------+            | counts, over-range, done    |
- ---------->| logic (not built yet): sequencer, band search, lock detect,    |<---------->|                             |
-            | registers, spacing calibration                                 |            +-----------------------------+
+ ref        +----------------------------------------------------------------+            | counts, over-range, done    |
+ ---------->| proquad_ctl on ref/2: seq, band_search, fb_count, lock_detect, |<---------->|                             |
+ APB3 <---->| spacing_cal, regs (rtl/, SystemVerilog)                        |            +-----------------------------+
             +----------------------------------------------------------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one file each, sized from hand calculation with
 the reasons beside the devices. The top levels `spice/pll_top.sp` and `spice/proquad.sp` are included by the decks.
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, clocked by ctl_clk (the reference
+divided by two). Its register map is in `doc/registers.rst`. The real-number loop model is in `model/` and the noise
+budget in `budget/`.
 
 ## Results
 
@@ -78,20 +81,45 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 11:51 UTC, verdict
 <!-- end of results -->
 
 The closed loop is judged by two runs at each corner, since one transistor run from a phase step to lock would
-take hours. The settling run (`loop`) fits the behavioural oscillator and dividers to the transistor oscillator and
-dividers of that corner, closes the loop through the transistor pfd, cp, lf and bias, and steps the phase by
-0.25 ns from the preset band and vctrl. The ten-cycle run (`loop10`) runs the whole IP on transistors, monitor idle,
-for ten reference cycles, starting at the lock vctrl read in place with feedback 60 ps late. Every figure is measured
-from the waveforms. The plots below come from the same tt runs as the table (`make plots`). In that run the ten-cycle run's phase
-error went from 60 ps to 37 ps at tt, 62 ps at ss and 23 ps at ff, with 32 oscillator cycles in every reference cycle.
-The whole CI run took 29 minutes on 8 cores.
+take hours. The settling run (`loop`) fits the behavioural oscillator to the IP's own oscillator chain at that
+corner (vco, coil and vcobuf loaded by the quad, div2 and tspc8, biased by the bias cell), closes the loop through
+the transistor pfd, cp, lf and bias, and steps the phase by 0.25 ns from the preset band and vctrl. The loop model
+is run from the same state and step, and `loop.model_error_pct` is their largest gap as a share of the step. The
+ten-cycle run (`loop10`) settles the IP's own oscillator in place, with vctrl preset by initial condition, until it
+reads within 20 ppm of 5.0 GHz, then moves the reference 60 ps ahead of the settled feedback edges and runs ten
+reference cycles on transistors alone, monitor idle. It passes only where every reference period holds 32
+oscillator edges and the phase error shrinks by at least half of what the linear loop predicts from the measured
+pump current, filter and oscillator gain. Every figure is measured from the waveforms.
+
+In the runs while designing, the ten-cycle run's phase error went from 60 ps to 32.6, 36.9 and 34.0 ps at tt, ss
+and ff against a linear prediction of 39.0, 39.8 and 38.8 ps, with 32 oscillator edges in every reference period,
+after the whole IP read -1.1, -2.3 and -4.2 ppm in place (`signoff sim ... loop10`).
 
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/lock_tt.png)
 
-The monitor is a first cut that does not read correctly yet: its rise-to-fall path is about 56 ps slower than the
-rise-to-rise path at tt, its over-range is right at -40 ps only at ff, and at ss the bench stops with no figure. Its rows stand in `signoff/pending` with
-their figures.
+The real-number loop model (`model/pll_model.sv`, Verilator) takes every parameter from block runs at the corner:
+the pump's up and dn currents over vctrl, the pfd's reset width and lock sampler, R1, C1, C2 and the vctrl pin, the
+oscillator's band table and curve in place, and the dividers' delay. Bandwidth and phase margin come from the
+linear loop with those parameters, and the Verilator model's own response to a small phase step must agree with it.
+Cold start runs the logic's own RTL in the model. Jitter is an estimate: ngspice has no periodic noise analysis and
+its devices are silent in transient, so `budget/` takes the pump, bias, filter, pfd and buffer noise from .noise
+at the lock point, the oscillator's impulse sensitivity from charge kicks in one transient, and the reference's
+noise as an assumption (-130 dBc/Hz at 10 kHz, falling to a -150 dBc/Hz floor), shapes each by the loop, and
+integrates 10 kHz to 40 MHz for each phase.
+
+![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
+
+The logic's bench (`tb/`) closes its loops around the loop model, with the monitor modelled as a reading of the
+plant's spacing and duty with noise. Its 16 cases are in `tests/cases/logic/`: cold start on the tt, ss and ff band
+tables with 5.0 GHz at a band edge and mid-band, vctrl pinned at a rail, feedback 3 ns early after lock, done never
+arriving or arriving late, a skew beyond the trim range (calibration cannot succeed), a large but trimmable duty
+error, and reset and loss of reference during calibration.
+
+The monitor has been rebuilt to the plan's monitor requirements, and it does not read correctly yet. Its pairing of
+start and stop edges holds at tt and ff over 128 re-arms, and its idle current is leakage only, but small positive
+inputs end at once with over-range, negative inputs wrap, the falling-edge path is 22 to 41 ps slower than the
+rising one, and it holds 546 devices against 450. Its rows stand in `signoff/pending` with their figures.
 
 ## Sign-off
 
@@ -106,11 +134,16 @@ which `make test` prints.
 |---|---|
 | `make loop` | the settling run and the ten-cycle transistor run at tt, printing their figures (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/proquad.toml` whole, then the open items |
+| `make model` | the block runs, the model fit, the Verilator model and, at tt, the noise budget (`CORNER=ss` or `CORNER=ff`) |
+| `make budget` | the noise budget alone at tt, with the plan's loop values |
+| `make logic` | the logic bench around the loop model and the Icarus reset test |
+| `make logic-synth` | Yosys synthesis of proquad_ctl, failing on any latch |
 | `make plots` | the tuning curves and the lock transient at tt, into `doc/plots/` |
 | `signoff sim signoff/proquad.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
-Python 3 with numpy and pytest, and GNU make.
+Verilator, Icarus Verilog and a C++ compiler, Python 3 with numpy and pytest, and GNU make. The plot scripts also
+need matplotlib, which CI does not install.
 
 ## Benches
 
@@ -119,26 +152,34 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | vco, coil and vcobuf, 16 bands with vctrl stepped through the window, 100 points a cycle | 314 s / 279 s / 294 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
-| pfd | pfd with the pump's switch loads: in lock, and feedback 1.5 ns and 3 ns late and early | 60 s / 49 s / 51 s | `signoff sim ... pfd` while designing |
-| cp | bias, cp and lf: pump currents over the window, Icp x R1, preset, window flags | 11 s / 10 s / 12 s | `signoff sim ... cp` while designing |
-| divider | div2 into tspc8 from a 2.5 GHz CML clock: ratio, delay, currents | 59 s / 41 s / 65 s | `signoff sim ... divider` while designing |
-| quadconv | quad at the lane loads with every trim at code 32: intervals, duty, trim steps | 67 s / 52 s / 65 s | `signoff sim ... quadconv` while designing |
-| monitor | the transistor monitor driven by edges: gain, LSB, readings in both chop states, over-range | 858 s / stops with no figure / 605 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
-| power | the whole IP at tt with the monitor idle, 20 ns | 234 s (analysis) | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
-| loop | band search and fit on the transistor oscillator and dividers, then the settling run: transistor pfd, cp, lf and bias with the fitted behavioural oscillator and dividers, 0.25 ns step, 3 us | 1226 s / 1254 s / 1299 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
-| loop10 | the same fit, then the whole IP on transistors, started near lock with feedback 60 ps late, ten reference cycles | 1252 s / 1230 s / 1395 s | CI run of 2026-12-20 11:51 UTC (clean clone, `make test`) |
+| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own 12 ns run at 100 points a cycle | 432 s / 394 s / 493 s | `signoff sim ... vco` while designing |
+| pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 20 s / 25 s / 23 s | `signoff sim ... pfd` while designing |
+| cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 10 s / 9 s / 10 s | `signoff sim ... cp` while designing |
+| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 64 s / 74 s / 88 s | `signoff sim ... pfdcp` while designing |
+| divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 44 s / 40 s / 60 s | `signoff sim ... divider` while designing |
+| quadconv | quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 23 s / 23 s / 30 s | `signoff sim ... quadconv` while designing |
+| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 597 s / 730 s / 487 s | `signoff sim ... monitor` while designing (ss by the bench script outside signoff) |
+| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections | 96 s / 113 s / 116 s | `signoff sim ... pairing` while designing |
+| power | the whole IP at tt with the monitor idle, 20 ns | 149 s | `signoff sim ... power` while designing |
+| model | pump, pfd, filter, band table, curve and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 319 s / 206 s / 244 s | `signoff sim ... model` while designing |
+| loop | the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us) and the model comparison | 617 s / 629 s / 662 s | `signoff sim ... loop` while designing |
+| loop10 | the same fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1050 s / 984 s / 1060 s | `signoff sim ... loop10` while designing |
+| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 146 s | `signoff sim ... logic` while designing |
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 3 s at tt | `signoff sim ... behavioural` |
 
 The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
 swapped in with an ideal pump (`benches/behavioural/loop_pfd.sp`: 19.1 ps phase error after 1.5 us at tt, from
 `signoff sim signoff/proquad.toml behavioural_pfd --corner tt`), then the transistor pump and bias, which is the
-settling run of `loop`. The behavioural oscillator and dividers (`benches/behavioural/osc_div.sp`) stay as the
-models that `loop` fits at each corner.
+settling run of `loop`. The behavioural oscillator (`benches/behavioural/osc_div.sp`) is fitted at each corner to
+the IP's own oscillator chain. The dividers are modelled by their ratio alone there, and their measured delay goes
+to the loop model.
 
 
 ## Documents
 
 - `doc/design_review.rst`: the review cases, their fixes and the test or run that covers each.
 - `doc/failures/`: one short note for each design failure met, with its cause and fix.
-- `doc/plots/`: the tuning curves and the lock transient at tt, made by `doc/plots/make_plots.py`.
+- `doc/registers.rst`: the control logic's register map.
+- `model/params.md`: the loop model's parameters and where each is measured.
+- `doc/plots/`: the tuning curves and the lock transient at tt, made by `doc/plots/make_plots.py`, and the phase
+  noise by source at tt, made by `doc/plots/phase_noise.py`.

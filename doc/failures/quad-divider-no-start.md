@@ -10,4 +10,4 @@ Three faults were found together:
 - A perfectly symmetric pair started from a balanced operating point stays there in a noiseless simulation.
 
 ## Fix
-Each load is three res_high_po_1p41 instances in parallel. The clock, sense and hold pairs are nfet_01v8_lvt (24, 16 and 24 um), and the AC-coupled clock gates are biased at 0.6 vdd. One femtofarad of extra wire load on icalb makes the start definite.
+Each load is three res_high_po_1p41 instances in parallel. The clock, sense and hold pairs are nfet_01v8_lvt (24, 16 and 24 um), and the AC-coupled clock gates are biased at 0.6 vdd. The start was first made definite by one femtofarad of extra wire load on icalb. That nudge was an asymmetry in the product cell, so it was removed, and every deck that simulates the quad now sets ical and icalb apart with an initial condition.
