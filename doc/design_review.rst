@@ -197,40 +197,49 @@ reading of the waveforms of a clean-clone CI run.
      - mon_tap's tap stages do not switch like comparators. Phase to line takes 365 to 412 ps, their low level
        sits at 0.41 to 0.58 V against a NAND trip near 0.8 V, and the lines toggle 1.8 to 3.1 ns after arm.
      - serious
-     - Planned: a fast differential comparator per phase against one shared mid-supply reference, biased only
-       while armed, whose inputs are swapped to pick the edge.
-     - not built yet
+     - Two shared comparators, X on the start phase and Y on the next, each phase reaching them through one
+       transmission gate. Each comparator has two swappable lvt input pairs and a symmetric OTA output, and
+       the reference and bias follow mon_en. Rising edges are detected at every corner. The falling-edge path
+       is still slow: 41 ps behind the rising one at tt in the first build and 22.4 ps at ff in the second.
+     - ``pairing`` bench (0 of 128 mispaired at tt and ff, 6 at ss, all rise-to-fall); ``monitor`` bench row
+       monitor_fall_rise (not met, listed as pending)
    * - D2
      - Edge pairing races the lines. With Q 40 ps late the monitor reads 519 to 528 ps against a true 140 ps,
        and a rise-to-fall case reads -249 ps, timed from the previous period's stop edge.
      - serious
-     - Planned: arm retimed by full-swing flip-flops on the selected start phase's falling edge, so that a
-       reading pairs the start edge with the stop edge that follows it in the same period.
-     - not built yet
+     - arm is retimed on the start phase's falling edge, both capture flops are armed by the retimed arm, and
+       the flops reset their first stage.
+     - ``pairing`` bench row monitor_pairing, 128 re-arms over 400 ps for all eight selections at every corner:
+       met at tt and ff, 6 mispaired at ss (listed as pending)
    * - D3
      - The chop exchanges two lines after the taps, so every per-phase and rise-to-fall offset stays in both
        chop states. I-Q and Ib-Qb differ by 4.9 ps at tt and 9.7 ps at ff for a true 3 ps.
      - serious
-     - Planned: the chop changes the sign of the time difference at the amplifier's input, and where it swaps a
-       comparator's inputs it inverts that comparator's output too, so both states time the same edges.
-     - not built yet
+     - The chop exchanges the two edges at the amplifier's input only, so the taps are identical in both chop
+       states and the amplifier's and digitizer's offsets cancel in the difference.
+     - ``monitor`` bench rise-to-rise readings within 1.3 ps of the true error at tt in the first build; rows
+       monitor_duty_chop0 and monitor_duty_chop1 not met (listed as pending)
    * - D4
      - The time amplifier's gain comes from its NOR delay, 5.6 near zero falling to 2.9 at plus and minus 40 ps.
      - serious
-     - Planned: a gain set by a current or size ratio of like devices, with a latency under 1 ns.
-     - not built yet
+     - Two dual-slope stages with a shared NAND cut, each with a gain of 1 + 5/4 from a ratio of like devices.
+     - ``monitor`` bench figure ``monitor.gain_edges``, 4.87 at tt from edge times; the gain from counts is not
+       right yet (small positive inputs over-range)
    * - D5
      - The vernier step (1.7 ps, 0.43 % of the period) is below the rings' mismatch (about 3 ps sigma), and the
        count wraps before it saturates.
      - serious
-     - Planned: a step of at least four sigma of the rings' mismatch, about 1 ps at the amplifier's input, with
-       averaging that dithers the delay code, and a count that saturates with over-range of the right sign.
-     - not built yet
+     - A 7-bit count read from the flops' inverted outputs, with a zero detector, a top latch and an over flag,
+       and a vernier step of 1.1 ps (0.24 ps at the amplifier's input). Negative inputs still wrap in the
+       half-period coincidence detector, and small positive inputs end at once with over at 126 or 127.
+     - ``monitor`` bench rows monitor_over_range_high, monitor_over_range_low and monitor_missed, not met (listed
+       as pending)
    * - D6
      - mon_dly needs code 58 of 63 at ff and overshoots at code 8 at ss, with uneven steps of 0.74 to 1.01 ps.
      - serious
-     - Planned: a range that covers a quarter interval plus the path offsets at every corner, with a coarse bit.
-     - not built yet
+     - A scaled-unit capacitor bank of 6 bits and a coarse MIM bit, with a matched stop path: 41 to 143 ps in
+       0.94 ps steps at tt.
+     - ``monitor`` bench figures for the delay's range and step at every corner
    * - D7
      - The ten-cycle run does not start in lock, and its pass figures cannot fail on a loop that does not
        correct. The oscillator ran 440 to 590 ppm off during the run, at ss the phase error grew from 59.8 to
@@ -345,3 +354,138 @@ reading of the waveforms of a clean-clone CI run.
        common mode and at a CML high.
      - ``divider`` bench rows divider_fb_fast, divider_idle_out and divider_idle_fb at tt, ss and ff
 
+Review of the rebuilt monitor
+-----------------------------
+
+The monitor's new design (front end, pairing, chop, amplifier, digitizer, delay, device count and bench plan) was
+reviewed by reading and arithmetic, with two short runs of single devices for leakage, before its circuits were
+built, by a reviewer who had only the specification and that design. V1 to V10 are its cases, and V11 and V12 were
+found while building. The monitor does not meet its rows yet, so most cases stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - V1
+     - The digitizer's zero point is its lead over its step, and the step carries the rings' mismatch, so the
+       range moves with corner and sample. At ss with the planned 2.6 ps step, +40 ps reads 118 and -40 ps reads
+       8, and neither raises over.
+     - serious
+     - Ring devices four times larger (sigma about halved) and a 1.1 ps step, so that plus and minus 40 ps
+       saturate. The lead is built from the rings' own devices. Negative inputs still wrap in the half-period
+       detector.
+     - ``monitor`` rows monitor_over_range_high and monitor_over_range_low, not met (listed as pending)
+   * - V2
+     - A front end biased only while armed cannot settle its mid-supply reference before the first edge, about
+       600 ps after arm, and its undefined output can clock the retiming flop.
+     - serious
+     - The reference, the comparators' tails and the amplifier's bias follow mon_en, and arm only resets and arms
+       the flops. spacing_cal waits 16 logic cycles (205 ns) after mon_en before the first arm.
+     - ``pairing`` bench, re-armed with the bias settled; logic RTL state S_POWER
+   * - V3
+     - A 4-code gain step reads 1 or 2 counts bypassed and 5 or 6 amplified, so the gain reads anywhere from 2.5
+       to 6 for a true 5.
+     - serious
+     - The gain is read over a larger code step, amplified and bypassed, in both chop states, and the gain from
+       edge times is printed beside it.
+     - ``monitor`` figures ``monitor.gain`` and ``monitor.gain_edges``; the gain from counts is still wrong (1.16
+       at tt), because small positive inputs over-range
+   * - V4
+     - At 34 us a device a point, the planned monitor bench costs about 28 CPU minutes at tt and the pairing
+       bench 23 a corner.
+     - serious
+     - The chain is not split, because edges may not be replayed between the monitor's cells. The front end's
+       step is set from the measured cost, and the pairing bench keeps all eight selections at 16 arm instants.
+     - ``monitor`` 597, 730 and 487 s and ``pairing`` 96, 113 and 116 s at tt, ss and ff
+   * - V5
+     - The planned cells add up to 465 devices against 450.
+     - serious
+     - Cuts were named, but the monitor as built holds 546 devices.
+     - ``monitor`` row monitor_devices, not met (listed as pending)
+   * - V6
+     - An idle row of 0.1 uA fails on the ring devices' leakage alone at ss (72 nA) and at the hot crossing (3.7
+       uA).
+     - serious
+     - The idle row is 5 uA, which a bias left on fails. The build first drew 34 to 65 uA from the ring divider's
+       floating nodes and the count-enable flop's master, which now reset with mon_rst.
+     - ``monitor`` row monitor_idle: 0.030, 0.61 and 0.006 uA at tt, ss and ff
+   * - V7
+     - The equal-duty reading in one chop state carries up to one LSB of truncation plus the fall-rise offset and
+       twice the comparators' mismatch, 1.23 ps at ss against 1 ps.
+     - serious
+     - A smaller LSB and comparator pairs of 16 um lvt. The fall-rise offset is far larger than planned, so the
+       case is open.
+     - ``monitor`` rows monitor_duty_chop0 and monitor_duty_chop1, not met (listed as pending)
+   * - V8
+     - The preamplifier's source node lags on a falling phase whenever the slew exceeds its tail current over its
+       capacitance, about 11 ps of fall-rise offset for 25 fF and 0.5 mA.
+     - minor
+     - The tail was raised to about 0.8 mA. The lag was confirmed and is larger than estimated.
+     - ``monitor`` row monitor_fall_rise, not met (listed as pending)
+   * - V9
+     - The planned vernier step is 3.7 sigma of the rings' mismatch, not four.
+     - minor
+     - Larger ring devices. The 1.1 ps step as built is about two sigma by estimate, so the case is open.
+     - ``monitor`` figure for the vernier step; the quad mismatch bench, not built yet
+   * - V10
+     - Over-range was to be read in chop state 0 alone, so a swapped sign in the chop-1 decode would pass.
+     - minor
+     - Plus and minus 40 ps are read in both chop states, and over_pos needs 127 with over at chop 0 and 0 with
+       over at chop 1.
+     - ``monitor`` figures ``monitor.over_pos`` and ``monitor.over_neg``
+   * - V11
+     - One conversion that ended with count0 between the rails stopped the whole monitor bench, so no monitor
+       figure reached sign-off at tt or ss.
+     - serious
+     - A missed conversion is counted, its figures are left out so that their rows fail, and every other figure
+       is still printed.
+     - ``monitor`` row monitor_missed: 2 at tt, 4 at ss, 0 at ff (listed as pending)
+   * - V12
+     - A small positive time difference at the digitizer (+6 to +67 ps) often ends within 0.5 ns with over raised
+       at count 126 or 127, mostly in chop state 1.
+     - serious
+     - None yet.
+     - ``monitor`` bench gain, duty and over-range figures at tt and ss
+
+Plan changes
+------------
+
+Each change below was forced by a measured figure, or by a case above, and names the run that showed it.
+
+- quad gives div2 a CML pair, ``ical`` and ``icalb``, in place of the plan's ``ical`` and ``qcal``. The Q side's
+  matched load is a dummy inside the cell.
+- div2 runs at 1.0 mA, not 2 mA. Its clock pair is held at W = 3 um to keep the quad's loads equal, and at 0.4 to
+  0.5 mA a latch that size lost count at ss (``divider`` bench, ss, noted in the div2 failure note). tspc8 takes
+  48 uA against 0.5 mA.
+- The oscillator covers 4.62 to 5.40 GHz at tt (``vco`` bench, tt), narrower than the planned 4.50 to 5.50 GHz,
+  because the gain limit and the overlap target pull against each other. It still covers 4.95 to 5.05 GHz at every
+  corner.
+- R1 is 14.1 um of res_high_po 0.35 um, not 16 um: the kit's head resistance put 16 um at 16.9 kOhm (lf failure
+  note).
+- mon_tap compares each phase with a shared mid-supply reference (Q1) and has an arm input (Q2). Its chop swaps the
+  two internal paths after the crossbar and keeps the earlier edge on the start line, so both chop states read with
+  the same sign and their mean cancels the two lines' offsets. A chop that swapped start and stop ahead of mon_dly
+  would read minus the interval plus the delay, far out of range. The amplifier's and digitizer's own offsets cancel
+  in the calibration's mean nulling, as the plan already counts on.
+  The review of the first loop (D3) showed that this chop leaves every per-phase and rise-to-fall offset in place,
+  and the plan now changes the sign of the time difference at the amplifier's input instead.
+- The pump's preset also stops the pump currents, so a running pfd cannot drag vctrl off the preset level.
+- The pfd's up half takes its reset through 1.5 um of res_high_po, so the up pulse ends about 30 ps after dn's.
+  At equal widths the pump drew about 8 fC more through dn than it delivered through up each cycle, which set
+  +19.5 to +25.7 ps of static offset (``pfdcp`` bench, D10).
+- The skew trim moves its phase's rising edge (a higher code later) and the duty trim its falling edge, each with a
+  smaller opposite move of the other edge (``quadconv`` bench, codes 0, 32 and 63). spacing_cal follows this.
+- The quad draws about 16 mA against the plan's 14 mA, from the larger converter input stage (D16) and the div2
+  copy on Q and Qb (D15). Power at tt is 52.2 mW (``power`` bench while designing).
+- The loop model scales the pump's DC up and dn currents by the mean of their pulse-to-DC ratios, because in
+  250 ps pulses the pump delivers 3 to 9 % more charge than its DC current. With DC currents alone the model
+  disagreed with the settling run by 24.6 % at tt (``model`` and ``loop`` benches while designing).
+- The monitor's reference and bias follow mon_en, not arm (V2), and its ring dividers stop while mon_rst is high,
+  so the logic reads the ring counts before it resets the digitizer.
+- The reference spur is computed with the oscillator gain taken as the plan's 105 MHz/V plus 25 % (131 MHz/V), an
+  upper bound, because the pfdcp bench does not search the bands for the lock point.
