@@ -1,23 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from benches import monitor, pairing
 from measure.waveform import MeasureError
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-monitor = load("monitor")
-pairing = load("pairing")
 
 
 # SELECTIONS

@@ -1,16 +1,13 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import pfdcp
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("pfdcp", ROOT / "benches" / "pfdcp.py")
-pfdcp = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pfdcp)
 
 PERIOD = pfdcp.PERIOD
 
