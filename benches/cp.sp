@@ -225,5 +225,6 @@ alter @vpreset[pwl] = [ 0 0 5n 0 5.05n $vdd_text 1.1u $vdd_text ]
 tran 1n 1.005u 0 2n
 meas tran preset_v find v(vctrl) at=1.005u
 meas tran preset_c1_v find v(xlf.nz) at=1.005u
+rusage time
 .endc
 .end

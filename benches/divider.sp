@@ -180,5 +180,6 @@ while $going eq 1
 end
 let fmax_ghz = $fmax
 print fmax_ghz
+rusage time
 .endc
 .end

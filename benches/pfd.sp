@@ -87,6 +87,7 @@ foreach shift 10p 1.5n -1.5n 3n -3n
   end
   destroy all
 end
+rusage time
 .endc
 
 .end
