@@ -32,35 +32,35 @@ budget in `budget/`.
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` of 2026-12-20 11:51 UTC, verdict OPEN, on schematic netlists with estimated wire loads (no block is drawn yet). A blank cell is a corner that the row does not run or a run that gave no figure. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` in the clean-clone CI run of 2026-12-20 16:50 to 17:36 UTC (commit 6bcdf7f), on schematic netlists with estimated wire loads (no block is drawn yet). That run's verdict was FAIL from the lock check alone, since the quad's locked limits had not been copied yet, with its spec check OPEN. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_coverage_low | <= 4.95 GHz | 4.616 | 4.328 | 4.906 | pass |
-| band_coverage_high | >= 5.05 GHz | 5.404 | 5.098 | 5.745 | pass |
-| band_overlap | >= 0.25 band | 0.3855 | 0.3128 | 0.4217 | pass |
-| bandwidth | 1 to 3 MHz |  |  |  | pending |
-| phase_margin | >= 55 deg |  |  |  | pending |
-| cold_start | <= 25 us |  |  |  | pending |
-| jitter | <= 1.5 ps rms |  |  |  | pending |
-| jitter_stretch | <= 1.2 ps rms |  |  |  | not run (stretch) |
-| reference_spur | <= -40 dBc |  |  |  | pending |
+| band_coverage_low | <= 4.95 GHz | 4.616 | 4.327 | 4.904 | pass |
+| band_coverage_high | >= 5.05 GHz | 5.406 | 5.1 | 5.745 | pass |
+| band_overlap | >= 0.25 band | 0.3942 | 0.3073 | 0.4213 | pass |
+| bandwidth | 1 to 3 MHz | 1.967 | 2.09 | 1.686 | pass |
+| phase_margin | >= 55 deg | 64.6 | 63.57 | 63.27 | pass |
+| cold_start | <= 25 us | 11.1 | 10.26 | 11.27 | pass |
+| jitter | <= 1.5 ps rms | 0.5327 |  |  | pass |
+| jitter_stretch | <= 1.2 ps rms | 0.5327 |  |  | not run (stretch) |
+| reference_spur | <= -40 dBc | -85.06 | -82.14 | -86.19 | pass |
 | spacing_after_trim | <= 2 ps |  |  |  | pending |
 | duty_after_trim | <= 0.75 % |  |  |  | pending |
-| monitor_accuracy | <= 1.5 ps |  |  |  | not run (stretch) |
-| power | <= 70 mW | 45.87 |  |  | pass |
-| lock_typical_phase | <= 30 ps | 13.72 |  |  | pass |
-| lock_typical_frequency | <= 20 ppm | 0.2942 |  |  | pass |
-| lock_corners_phase | <= 30 ps | 13.72 | 18.61 | 15.27 | pass |
-| lock_corners_frequency | <= 20 ppm | 0.2942 | 3.164 | 0.03077 | pass |
+| monitor_accuracy | <= 1.5 ps |  |  | 24.39 * | not run (stretch) |
+| power | <= 70 mW | 52.88 |  |  | pass |
+| lock_typical_phase | <= 30 ps | 4.586 |  |  | pass |
+| lock_typical_frequency | <= 20 ppm | 1.158 |  |  | pass |
+| lock_corners_phase | <= 30 ps | 4.586 | 2.515 | 6.972 | pass |
+| lock_corners_frequency | <= 20 ppm | 1.158 | 3.391 | 0.1293 | pass |
 | lock10_typical_count | <= 0 cycles | 0 |  |  | pass |
 | lock10_typical_correction | >= 1 | 1 |  |  | pass |
 | lock10_corners_count | <= 0 cycles | 0 | 0 | 0 | pass |
 | lock10_corners_correction | >= 1 | 1 | 1 | 1 | pass |
-| model_agreement | <= 20 % |  |  |  | pending |
-| logic_bench | <= 0 |  |  |  | pending |
-| logic_cases | >= 6 |  |  |  | pending |
-| logic_reset | <= 0 |  |  |  | pending |
+| model_agreement | <= 20 % | 19.37 | 14.07 | 8.831 | pass |
+| logic_bench | <= 0 | 0 |  |  | pass |
+| logic_cases | >= 6 | 16 |  |  | pass |
+| logic_reset | <= 0 | 0 |  |  | pass |
 | slack_slow | >= 0 ns |  |  |  | pending |
 | slack_fast | >= 0 ns |  |  |  | pending |
 | route_violations | <= 0 |  |  |  | pending |
@@ -76,8 +76,23 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 11:51 UTC, verdict
 | slip_flag_late_3ns | >= 1 | 1 | 1 | 1 | pass |
 | behavioural_lock | <= 30 ps | 1.447 | 6.745 | 3.654 | pass |
 | divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | pass |
-| monitor_over_range_high | >= 1 |  |  |  | pending |
-| monitor_over_range_low | >= 1 |  |  |  | pending |
+| monitor_over_range_high | >= 1 | 0 | 0 | 0 | pending |
+| monitor_over_range_low | >= 1 | 0 | 0 | 0 | pending |
+| quad_skew_lsb | <= 0.4 ps | 0.1874 | 0.3627 | 0.09709 | pass |
+| quad_duty_range_margin | >= 0.333 | -0.05709 | -0.4394 | -0.304 | pending |
+| divider_fb_fast | 15.99 to 16.01 | 16 | 16 | 16 | pass |
+| divider_idle_out | <= 0 | 0 | 0 | 0 | pass |
+| divider_idle_fb | <= 0 | 0 | 0 | 0 | pass |
+| monitor_pairing | <= 0 | 0 | 6 | 0 | pending |
+| monitor_duty_chop0 | <= 1 ps | 53.79 | 89.99 | 21.08 | pending |
+| monitor_duty_chop1 | <= 1 ps | 57.51 * |  | 20.31 * | pending |
+| monitor_fall_rise | -1 to 1 ps |  |  | 22.36 * | pending |
+| monitor_conversion | <= 100 ns |  |  | 25.27 * | pending |
+| monitor_latency | <= 1 ns |  |  | 0.5023 * | pending |
+| monitor_devices | <= 450 | 546 | 546 | 546 | pending |
+| monitor_idle | <= 5 uA | 0.02964 | 0.5107 | 0.006018 | pass |
+| monitor_idle_outputs | <= 0 | 0 | 0 | 0 | pass |
+| monitor_missed | <= 0 | 2 | 7 | 0 | pending |
 <!-- end of results -->
 
 The closed loop is judged by two runs at each corner, since one transistor run from a phase step to lock would
@@ -91,9 +106,11 @@ reference cycles on transistors alone, monitor idle. It passes only where every 
 oscillator edges and the phase error shrinks by at least half of what the linear loop predicts from the measured
 pump current, filter and oscillator gain. Every figure is measured from the waveforms.
 
-In the runs while designing, the ten-cycle run's phase error went from 60 ps to 32.6, 36.9 and 34.0 ps at tt, ss
-and ff against a linear prediction of 39.0, 39.8 and 38.8 ps, with 32 oscillator edges in every reference period,
-after the whole IP read -1.1, -2.3 and -4.2 ppm in place (`signoff sim ... loop10`).
+In the CI run of the results table, the ten-cycle run's phase error went from 60 ps to 32.6, 36.9 and 34.0 ps at
+tt, ss and ff against a linear prediction of 39.0, 39.8 and 38.8 ps, with 32 oscillator edges in every reference
+period, after the whole IP read -1.1, -2.3 and -4.2 ppm in place. The settling run ended 4.6, 2.5 and 7.0 ps from
+the reference, all of one sign, so some static offset is left after the pfd's repair. The whole CI run took 46
+minutes on 8 cores and about 200 CPU minutes, over the 180 that CI aims at (listed in `signoff/pending`).
 
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/lock_tt.png)
@@ -148,24 +165,27 @@ need matplotlib, which CI does not install.
 ## Benches
 
 Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
-(1.89 V, -40 C, passives low). CPU times are per corner, from the run named in the last column.
+(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-20 16:50 UTC; the decks without a timer of their own then are given from a run while designing.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own 12 ns run at 100 points a cycle | 432 s / 394 s / 493 s | `signoff sim ... vco` while designing |
+| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own 12 ns run at 100 points a cycle | 503 s / 487 s / 514 s | CI |
 | pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 20 s / 25 s / 23 s | `signoff sim ... pfd` while designing |
 | cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 10 s / 9 s / 10 s | `signoff sim ... cp` while designing |
-| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 64 s / 74 s / 88 s | `signoff sim ... pfdcp` while designing |
+| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 82 s / 90 s / 84 s | CI |
 | divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 44 s / 40 s / 60 s | `signoff sim ... divider` while designing |
-| quadconv | quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 23 s / 23 s / 30 s | `signoff sim ... quadconv` while designing |
-| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 597 s / 730 s / 487 s | `signoff sim ... monitor` while designing (ss by the bench script outside signoff) |
-| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections | 96 s / 113 s / 116 s | `signoff sim ... pairing` while designing |
-| power | the whole IP at tt with the monitor idle, 20 ns | 149 s | `signoff sim ... power` while designing |
-| model | pump, pfd, filter, band table, curve and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 319 s / 206 s / 244 s | `signoff sim ... model` while designing |
-| loop | the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us) and the model comparison | 617 s / 629 s / 662 s | `signoff sim ... loop` while designing |
-| loop10 | the same fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1050 s / 984 s / 1060 s | `signoff sim ... loop10` while designing |
-| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 146 s | `signoff sim ... logic` while designing |
-| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 3 s at tt | `signoff sim ... behavioural` |
+| quadconv | quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 30 s / 27 s / 35 s | CI (ngspice analysis time) |
+| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 691 s / 775 s / 673 s | CI |
+| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections | 141 s / 139 s / 142 s | CI |
+| power | the whole IP at tt with the monitor idle, 20 ns | 162 s | CI (ngspice analysis time) |
+| model | pump, pfd, filter, band table, curve and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 346 s / 238 s / 301 s | CI |
+| loop | the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us) and the model comparison | 619 s / 609 s / 697 s | CI |
+| loop10 | the same fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1048 s / 992 s / 1203 s | CI |
+| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 128 s | CI |
+| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1.4 s / 1.4 s / 1.9 s | CI (ngspice analysis time) |
+
+The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 481 s on
+8 cores; `lf_r1_short` reruns the model bench at every corner.
 
 The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
 swapped in with an ideal pump (`benches/behavioural/loop_pfd.sp`: 19.1 ps phase error after 1.5 us at tt, from
