@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
+from model.blocks import choose_band  # noqa: E402
 
 FREF = 156.25e6
 RATIO = 32
@@ -190,16 +191,8 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
             self.largest = largest
 
     def band_search(self):
-        # the logic's search on the table of every band at the preset: successive approximation, band code 0
-        # being the fastest, then the nearer of the final band and its neighbour across the target
         table = self.table = self.band_table()
-        band = 0
-        for bit in (3, 2, 1, 0):
-            if table[band | (1 << bit)] > FTARGET:
-                band |= 1 << bit
-        neighbour = band + 1 if table[band] > FTARGET else band - 1
-        if 0 <= neighbour <= 15 and abs(table[neighbour] - FTARGET) < abs(table[band] - FTARGET):
-            band = neighbour
+        band = choose_band(table)
         self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
