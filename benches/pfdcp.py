@@ -22,7 +22,7 @@ LARGEST_STEP = 25e-12     # over 250 points a reference cycle
 WINDOW_LOW = 0.40         # vctrl window, low end; the high end is vdd - 0.45
 
 # The oscillator gain at the lock point is not measured here, since finding the lock band takes a search over
-# every band. It is the plan's 105 MHz/V at the top of its 25 % spread, so the spur is an upper bound.
+# every band. It is the design's 105 MHz/V at the top of its 25 % spread, so the spur is an upper bound.
 KVCO = 105e6 * 1.25
 
 # Skews of fb behind ref in the search run, each held for two cycles after one cycle at zero skew. Only the

@@ -14,7 +14,7 @@ PLAN = {"icp_a": 200e-6, "r1_ohm": 15e3, "c1_f": 39e-12, "c2_f": 1.6e-12, "kvco_
 
 
 def lock_point(corner):
-    """The logic's band search at vctrl = vdd/2 (band 0 the fastest), then vctrl moved onto 5.0 GHz with the plan's gain."""
+    """The logic's band search at vctrl = vdd/2 (band 0 the fastest), then vctrl moved onto 5.0 GHz with the design gain."""
     preset = corner.vdd / 2
     found = {}
 
@@ -47,7 +47,7 @@ def main():
         return 1
     print("budget: random jitter is an estimate from .noise and the oscillator's impulse sensitivity, "
           "because ngspice has no periodic noise analysis and its devices are silent in transient")
-    print("budget: loop parameters are the plan's (200 uA, 15 kOhm, 39 pF, 1.6 pF, 105 MHz/V), "
+    print("budget: loop parameters are the design values (200 uA, 15 kOhm, 39 pF, 1.6 pF, 105 MHz/V), "
           "with the band, lock vctrl and vctrl pin capacitance found here; the model bench passes measured ones")
     print("budget: vcobuf, quad, converter, divider and pfd figures are upper estimates, each stage's noise held at "
           "its crossing over its slew")
