@@ -32,7 +32,7 @@ budget in `budget/`.
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` in the clean-clone CI run of 2026-12-20 16:50 to 17:36 UTC (commit 6bcdf7f), on schematic netlists with estimated wire loads (no block is drawn yet). That run's verdict was FAIL from the lock check alone, since the quad's locked limits had not been copied yet, with its spec check OPEN. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` in the clean-clone CI run of 2026-12-20 16:50 to 17:36 UTC (commit 6bcdf7f), on schematic netlists with estimated wire loads (no block is drawn yet). That run's verdict was FAIL from the lock check alone, since the quad's locked limits had not been copied yet, with its spec check OPEN. A second clean-clone run of commit 9bf1be7 with them copied (17:36 to 18:21 UTC) ended SIGNOFF OPEN, with the same spec failures. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
