@@ -8,6 +8,8 @@ xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 * high, so out moves only after a rising crossing of inp - inn.
 xmaster sn sp inn inp mp mn ibias vdd vss div2_latch
 xslave mp mn inp inn sp sn ibias vdd vss div2_latch
+cw_inp inp vss 11f ; clock lines to both latches, as in the quad's drawn copy
+cw_inn inn vss 11f
 
 * CML TO CMOS
 xconv sp sn out ibias vdd vss div2_conv

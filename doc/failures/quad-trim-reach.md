@@ -24,3 +24,5 @@ The quad draws about 2 mA more. Runs: quadconv testbench at tt, ss and ff throug
 
 ## Open
 Without mismatch every corner now keeps a third of the duty reach to spare (0.50, 0.67 and 0.46 of it at tt, ss and ff). With three sigma of mismatch (8.1 ps at tt and ff, 14.0 ps at ss) the margin is -0.06, -0.44 and -0.30, so the row quad_duty_range_margin is still missed. The reach toward code 0 at ss would have to double. A duty bank of 0.45 times the conductance doubled the reach but moved the code-32 offset to +62 ps at ss and +19 ps at ff, so that was not taken.
+
+The row is met on the drawn quad since its converters were resized and the duty bank's base device halved (0.54, 0.45 and 0.55 at tt, ss and ff, quadconv testbench on the extracted quad). The note "quad: drawn converters ran near 59 % duty at ss" gives the changes.
