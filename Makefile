@@ -17,8 +17,9 @@ loop:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run whole, the drawn quad's after the IP's, and either one failing fails the target.
+signoff: build/extracted/quad.merged.spice
+	@status=0; signoff run $(CONFIG) || status=1; signoff run signoff/quad.toml || status=1; exit $$status
 
 test: unit signoff
 	@echo "Open items (signoff/pending):"
@@ -27,9 +28,22 @@ test: unit signoff
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 
-bench layout datasheet:
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
+
+# QUAD LAYOUT
+# The quad drawn by its Magic script, then DRC, LVS and extraction by signoff. Benches simulate signoff's
+# extraction with the parallel fingers folded, which runs about ten times faster.
+build/layout/quad.gds: layout/quad.tcl layout/quad_conv.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/quad.tcl
+
+build/extracted/quad.merged.spice: build/layout/quad.gds spice/quad.sp layout/merge_parallel.py
+	signoff extract signoff/quad.toml quad
+	$(PYTHON) layout/merge_parallel.py build/extracted/quad.spice $@
+
+layout: build/extracted/quad.merged.spice
+	signoff run signoff/quad.toml --only drc,lvs,pex
 
 # LOGIC
 .PHONY: logic logic-synth
@@ -54,3 +68,17 @@ model:
 # NOISE BUDGET
 budget:
 	signoff sim $(CONFIG) budget --corner tt
+
+# QUAD MISMATCH BENCH
+# The quad bench over its rows' mismatch samples at one corner, on the drawn quad's extraction. signoff sim
+# prints a verdict line for each row, and a row missed or not measured fails the target.
+BLOCK ?= quad
+SEEDS ?= mc
+
+bench: build/extracted/quad.merged.spice
+	@test "$(BLOCK)" = quad -a "$(SEEDS)" = mc || { echo "make bench: only BLOCK=quad SEEDS=mc is built" >&2; exit 1; }
+	@mkdir -p build
+	@signoff sim -j 2 $(CONFIG) quad --corner $(CORNER) > build/make-bench-quad-$(CORNER).log 2>&1; \
+	status=$$?; cat build/make-bench-quad-$(CORNER).log; \
+	missed=$$(grep -c "^row .*\(missed\|not measured\)" build/make-bench-quad-$(CORNER).log); \
+	test $$status -eq 0 -a "$$missed" -eq 0 || { echo "make bench: the quad bench failed at $(CORNER)" >&2; exit 1; }
