@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
-from measure.spice import Corner, SimulationError  # noqa: E402
+from measure.spice import Corner, SimulationError, alters  # noqa: E402
 from model.blocks import choose_band  # noqa: E402
 
 FREF = 156.25e6
@@ -23,6 +23,7 @@ PHASES = ["i", "q", "ib", "qb"]
 BANDS = 16
 TRIM_MID = [0, 0, 0, 0, 0, 1]  # code 32, LSB first
 CHAIN_HOLD = 12e-9        # oscillator start-up, with the buffer's and varactors' bias still moving
+TABLE_HOLD = 8e-9         # start-up before a band table's reading, some 2 MHz above the reading after CHAIN_HOLD
 BAND_HOLD = 2e-9          # the second band of a pair, after bit 0 turns on
 READ = 1.5e-9             # frequency read at the end of every hold
 LONG_HOLD = 30e-9         # held run that shows the readings have settled
@@ -141,64 +142,153 @@ ikick 0 outp pulse(0 5m 0 20p 20p 100p 1)
 ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
 """
 
-    def oscillator_frequencies(self, name, points, probes=(), hold=CHAIN_HOLD):
-        """Frequency at each (band, vctrl) point. The points at one vctrl run as pairs of bands, each pair one
-        transient: hold for the first band, then BAND_HOLD for the second, read over the last READ of each."""
-        vdd = self.vdd
-        cases, slots = [], []
-        for level in dict.fromkeys(vctrl for _, vctrl in points):
-            for group in chains([band for band, vctrl in points if vctrl == level]):
-                case = {"vvctrl": level}
-                ends = [hold + k * BAND_HOLD for k in range(len(group))]
-                for bit in range(4):
-                    values = [vdd * (band >> bit & 1) for band in group]
-                    pwl = [0.0, values[0]]
-                    for end, before, after in zip(ends, values, values[1:]):
-                        pwl += [end, before, end + 50e-12, after]
-                    case[f"@v_band{bit}[pwl]"] = pwl
-                cases.append(case)
-                slots.append([(band, level, end) for band, end in zip(group, ends)])
-        # A stop on a multiple of the step can stall one rounding unit short of it, so it is moved off the grid.
-        stop = max(slot[-1][2] for slot in slots) + 1.3e-12
+    def chain_deck(self):
         deck = self.oscillator_deck()
         for bit in range(4):
             deck = deck.replace(f"v_band{bit} band{bit}_drv 0 0", f"v_band{bit} band{bit}_drv 0 pwl(0 0 1 0)")
+        return deck
+
+    def chain_case(self, group, level, hold):
+        """Source values for one transient through a group of bands at one vctrl: hold for the first band, then
+        BAND_HOLD for each further one. Returns the case and its slots (band, vctrl, end of hold)."""
+        case = {"vvctrl": level}
+        ends = [hold + k * BAND_HOLD for k in range(len(group))]
+        for bit in range(4):
+            values = [self.vdd * (band >> bit & 1) for band in group]
+            pwl = [0.0, values[0]]
+            for end, before, after in zip(ends, values, values[1:]):
+                pwl += [end, before, end + 50e-12, after]
+            case[f"@v_band{bit}[pwl]"] = pwl
+        return case, [(band, level, end) for band, end in zip(group, ends)]
+
+    def read_slot(self, name, slot, waves):
+        """Frequency of each band of a transient over the last READ of its hold."""
+        t, tank = waves["time"], waves["v(outp)"] - waves["v(outn)"]
+        found = {}
+        for band, level, end in slot:
+            keep = (t >= end - READ) & (t <= end)
+            swing = np.ptp(tank[keep])
+            if swing < MIN_SWING:
+                raise SimulationError(f"the oscillator on band {band} at vctrl {level:.3f} V swings {swing:.3f} V: it did not start")
+            frequency = waveform.frequency(t[keep], tank[keep], 0.0)
+            self.corner.note(f"{name}: band {band:2d} vctrl {level:.3f} V held {end * 1e9:.1f} ns: "
+                             f"{frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
+            found[(band, level)] = frequency
+        return found
+
+    def oscillator_frequencies(self, name, points, probes=(), hold=CHAIN_HOLD):
+        """Frequency at each (band, vctrl) point. The points at one vctrl run as pairs of bands, each pair one
+        transient: hold for the first band, then BAND_HOLD for the second, read over the last READ of each."""
+        cases, slots = [], []
+        for level in dict.fromkeys(vctrl for _, vctrl in points):
+            for group in chains([band for band, vctrl in points if vctrl == level]):
+                case, slot = self.chain_case(group, level, hold)
+                cases.append(case)
+                slots.append(slot)
+        # A stop on a multiple of the step can stall one rounding unit short of it, so it is moved off the grid.
+        stop = max(slot[-1][2] for slot in slots) + 1.3e-12
         names = ["v(outp)", "v(outn)", *probes]
-        runs = self.corner.sweep(name, deck, names, (OSC_STEP, stop, self.largest), cases)
+        runs = self.corner.sweep(name, self.chain_deck(), names, (OSC_STEP, stop, self.largest), cases)
         found = {}
         for slot, waves in zip(slots, runs):
-            t, tank = waves["time"], waves["v(outp)"] - waves["v(outn)"]
-            for band, level, end in slot:
-                keep = (t >= end - READ) & (t <= end)
-                swing = np.ptp(tank[keep])
-                if swing < MIN_SWING:
-                    raise SimulationError(f"the oscillator on band {band} at vctrl {level:.3f} V swings {swing:.3f} V: it did not start")
-                frequency = waveform.frequency(t[keep], tank[keep], 0.0)
-                self.corner.note(f"{name}: band {band:2d} vctrl {level:.3f} V held {end * 1e9:.1f} ns: "
-                                 f"{frequency / 1e9:.5f} GHz, swing {swing:.3f} V")
-                found[(band, level)] = frequency
+            found.update(self.read_slot(name, slot, waves))
         self.runs = list(zip(slots, runs))
         return [found[(band, vctrl)] for band, vctrl in points]
 
     def band_table(self, level=None):
-        """Every band at one level (the preset by default), at 50 points a cycle: that reads about 0.1 % slow on
-        every band alike, which moves neither the search's choice nor the ratios between bands."""
+        """Every band at one level (the preset by default), at 50 points a cycle and after TABLE_HOLD: that reads
+        about 0.1 % slow and 0.04 % fast on every band alike, which moves neither the search's choice nor the
+        ratios between bands."""
         level = self.vdd / 2 if level is None else level
         largest, self.largest = self.largest, 2 * OSC_STEP
         try:
-            return self.oscillator_frequencies("bands", [(band, level) for band in range(BANDS)])
+            return self.oscillator_frequencies("bands", [(band, level) for band in range(BANDS)], hold=TABLE_HOLD)
         finally:
             self.largest = largest
 
+    # BAND SEARCH
+    # The logic's search needs at most six bands of the table, so one ngspice run takes its path alone: ngspice
+    # reads each trial band and picks the next. Every band is read as in band_table (a lone band at the first
+    # hold, an odd band after its even partner), and choose_band then decides on those readings only.
+
+    def search_trial(self, group, level):
+        """Control lines for one transient through a group of bands, leaving fast1 (and fast0 for a pair) true
+        where the last (first) band runs above 5.0 GHz."""
+        # a lone band keeps a pair's breakpoints, so that its steps are those of the first band of a pair
+        case, slot = self.chain_case(group * (3 - len(group)), level, TABLE_HOLD)
+        slot = slot[:len(group)]
+        stop = slot[-1][2] + 1.3e-12
+        lines = alters(case)
+        lines += [f"tran {OSC_STEP:.6g} {stop:.6g} 0 {2 * OSC_STEP:.6g}",
+                  f"wrdata search_{'_'.join(str(band) for band in group)}.txt v(outp) v(outn)",
+                  "let tank = v(outp) - v(outn)"]
+        # five periods from the first rise of each read window, well inside it at every band's frequency
+        for (_, _, end), flag in zip(slot, ["fast0", "fast1"][2 - len(group):]):
+            lines += [f"meas tran {flag}_a when tank=0 rise=1 td={end - READ:.6g}",
+                      f"meas tran {flag}_b when tank=0 rise=6 td={end - READ:.6g}",
+                      f"let {flag} = 5 / ({flag}_b - {flag}_a) gt {FTARGET:.6g}"]
+        return lines, slot
+
+    def search_control(self, level):
+        """The search as nested branches: bits 3 to 1 one band at a time, bit 0 as the pair of the band found
+        so far and its odd partner, then the neighbour across 5.0 GHz that the final choice compares."""
+        slots = {}
+
+        def trial(group):
+            lines, slot = self.search_trial(group, level)
+            slots[tuple(group)] = slot
+            return lines
+
+        # ngspice crashes on an empty branch, so a branch with nothing to run is left out
+        def branch(condition, taken, other):
+            if not taken:
+                return [f"if {condition} eq 0", *other, "end"] if other else []
+            return [f"if {condition}", *taken, *(["else", *other] if other else []), "end"]
+
+        def step(band, bit):
+            if bit > 0:
+                faster = band | (1 << bit)
+                return trial([faster]) + branch("fast1", step(faster, bit - 1), step(band, bit - 1))
+            # band + 1 above 5.0 GHz keeps it, whose neighbour is band + 2; else band's own neighbour below
+            above = trial([band + 2]) if band + 2 < BANDS else []
+            below = trial([band - 2, band - 1]) if band >= 2 else []
+            return trial([band, band + 1]) + branch("fast1", above, branch("fast0", [], below))
+
+        return step(0, 3), slots
+
     def band_search(self):
-        table = self.table = self.band_table()
-        band = choose_band(table)
+        level = self.vdd / 2
+        control, slots = self.search_control(level)
+        for slot in slots:
+            (self.corner.folder / f"search_{'_'.join(str(band) for band in slot)}.txt").unlink(missing_ok=True)
+        self.corner.script("search", self.chain_deck(), control)
+        table = {}
+        for group, slot in slots.items():
+            path = self.corner.folder / f"search_{'_'.join(str(band) for band in group)}.txt"
+            if path.exists():
+                try:
+                    waves = waveform.read_wrdata(path)
+                except waveform.MeasureError as error:
+                    raise SimulationError(f"ngspice run search wrote no usable waveform: {error}") from None
+                readings = self.read_slot("search", slot, waves)
+                table.update({band: frequency for (band, _), frequency in readings.items()})
+        # ngspice decides on five periods of each reading and choose_band on the whole window, so a band within
+        # about 0.01 % of 5.0 GHz can send the search to a band that was not run. The whole table settles it.
+        try:
+            band = choose_band(table)
+        except KeyError as missing:
+            self.corner.note(f"band search needs band {missing.args[0]}, which ngspice's search did not run: "
+                             f"reading every band")
+            table = dict(enumerate(self.band_table()))
+            band = choose_band(table)
+        self.table = table
         self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
     def fit_oscillator(self, band, levels=None, hold=CHAIN_HOLD):
         """f = f0 + kv1 (v - vmid) + kv2 (v - vmid)^2 through three held levels on the band (by default near both
-        ends of the window and at the preset); the dividers' delay and the first fb edge are read in the same runs."""
+        ends of the window and at the preset), or a line (kv2 = 0) through two; the dividers' delay and the first
+        fb edge are read in the same runs."""
         low, high = self.window
         mid = self.vdd / 2
         levels = [low + 0.05, mid, high - 0.05] if levels is None else list(levels)
@@ -213,7 +303,8 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
             self.corner.note(f"dividers at vctrl {level:.3f} V: fb {self.delays[(band, level)] * 1e12:.1f} ps after "
                              f"the tank edge that clocks it")
         freqs = np.array(freqs)
-        kv2, kv1, f0 = np.polyfit(np.array(levels) - mid, freqs, 2)
+        *curve, kv1, f0 = np.polyfit(np.array(levels) - mid, freqs, min(len(levels) - 1, 2))
+        kv2 = curve[0] if curve else 0.0
         self.corner.note(f"fit: f0 {f0 / 1e9:.5f} GHz, kv1 {kv1 / 1e6:.2f} MHz/V, kv2 {kv2 / 1e6:.2f} MHz/V2")
         if not (freqs.min() <= FTARGET <= freqs.max()) and levels[0] <= low + 0.05 and levels[-1] >= high - 0.05:
             raise SimulationError(f"band {band} spans {freqs.min() / 1e9:.4f} to {freqs.max() / 1e9:.4f} GHz in the window: 5.0 GHz is outside it")
@@ -278,8 +369,9 @@ cslip phase_slip 0 5f
 * the pfd starts idle, with neither pump switch on
 .ic v(vctrl)={vdd / 2} v(xlf.nz)={vdd / 2} v(xosc.dev)=0 v(xpfd.up_bar)={vdd} v(xpfd.dn_bar)={vdd}
 """
+    # 200 points a reference cycle, for the phase error's sub-ps timing
     stop = 3e-6
-    waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, 25e-12),
+    waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, TREF / 200),
                        includes=[ROOT / "benches/behavioural/osc_div.sp"])
     figures = settle_figures(waves, vdd, stop)
 
@@ -339,7 +431,11 @@ DECIDE_PPM = 19.5        # the run's own test before it moves the reference, kep
 KVCO_NOMINAL = 90e6      # only to place the fit's levels
 LEAD = 60e-12            # the reference placed this far ahead of the settled feedback edges
 READ_SPAN = (RATIO + 1.5) / FTARGET  # the in-place reading starts this long before the stop
-TOP_PPM = 10             # pll_top's own reading, kept well inside DECIDE_PPM for the step to the whole IP
+TOP_PPM = 12             # pll_top's own reading, kept inside DECIDE_PPM for the whole IP, which reads up to 6 ppm apart
+# Every Newton step on vctrl takes this share of the fit's gain. The loop, closed through the in-place settling,
+# pulls a reading that starts 100 to 200 ppm off part of the way back, so a secant from there takes too small a
+# slope and overshoots, while near 5.0 GHz the in-place slope is about the fit's.
+NEWTON_SLOPE = 0.8
 TOP_ATTEMPTS = 6
 IP_ATTEMPTS = 2
 IP = "xip.xpll."
@@ -504,10 +600,11 @@ def ten(corner):
     band = loop.band_search()
 
     # The fit is held as long as the in-place settling and read at the whole IP's step, so that its lock point
-    # lands near the IP's own, and its three levels sit around the table's estimate of that point.
+    # lands near the IP's own, and its two levels sit either side of the table's estimate of that point. Their
+    # chord has the curve's slope at the estimate, and the Newton steps below take up the bow.
     low, high = loop.window
     guess = np.clip(vdd / 2 + (FTARGET - loop.table[band]) / KVCO_NOMINAL, low + 0.1, high - 0.1)
-    levels = [guess - 0.1, guess, guess + 0.1]
+    levels = [guess - 0.1, guess + 0.1]
     fit = loop.fit_oscillator(band, levels, IN_PLACE_HOLD)
     vctrl = loop.lock_vctrl(fit)
     gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
@@ -517,7 +614,6 @@ def ten(corner):
     # IN PLACE, PLL_TOP ALONE
     # Newton steps on vctrl's initial condition run on pll_top with the monitor's taps, at about half the whole
     # IP's cost, until it reads within TOP_PPM after SETTLE_CYCLES reference cycles.
-    readings = []
     for attempt in range(TOP_ATTEMPTS):
         output = f"top_{attempt}.txt"
         waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
@@ -525,17 +621,16 @@ def ten(corner):
         error_ppm, ref_first, _ = in_place_reading(waves, vdd, TOP)
         corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
                     f"reads {error_ppm:+.1f} ppm")
-        readings.append((vctrl, error_ppm))
         if abs(error_ppm) < TOP_PPM:
             break
-        vctrl -= error_ppm * 1e-6 * FTARGET / secant_slope(readings, gain)
+        vctrl = newton_step(vctrl, error_ppm, gain)
     else:
         raise SimulationError(f"pll_top did not read within {TOP_PPM} ppm of 5.0 GHz in place in {TOP_ATTEMPTS} attempts")
-    slope = secant_slope(readings, gain)
+    top_attempts = attempt + 1
 
     # IN PLACE, WHOLE IP
     # The whole IP from pll_top's vctrl must read within DECIDE_PPM itself, and that run goes on into the ten
-    # cycles with the reference moved. A miss takes one more Newton step here, on pll_top's slope.
+    # cycles with the reference moved. A miss takes one more Newton step here.
     for attempt in range(IP_ATTEMPTS):
         output = f"ten_{attempt}.txt"
         waves, _ = corner.script(f"ten_{attempt}", ip_deck(loop, band, vctrl, ref_first),
@@ -546,7 +641,7 @@ def ten(corner):
         if moved:
             break
         ref_first = fb_first
-        vctrl -= error_ppm * 1e-6 * FTARGET / slope
+        vctrl = newton_step(vctrl, error_ppm, gain)
     else:
         raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
     if abs(error_ppm) > IN_PLACE_PPM:
@@ -556,22 +651,16 @@ def ten(corner):
     gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
     pump = pump_and_filter(corner, vctrl)
     figures = ten_figures(waves, vdd, {**pump, "kvco": gain})
-    figures.update({"in_place_error_ppm": error_ppm, "vctrl_start_v": vctrl, "top_attempts": len(readings),
+    figures.update({"in_place_error_ppm": error_ppm, "vctrl_start_v": vctrl, "top_attempts": top_attempts,
                     "in_place_attempts": attempt + 1,
                     "band": band, "icp_ua": pump["icp"] * 1e6, "r1_kohm": pump["r1"] * 1e-3,
                     "c1_pf": pump["c1"] * 1e12, "c2_pf": pump["c2"] * 1e12})
     return figures
 
 
-def secant_slope(readings, gain):
-    """Oscillator gain in Hz/V from the latest two (vctrl, ppm) readings at distinct levels, else the fit's gain.
-
-    The in-place slope runs about a fifth below the fit's, and a reading moves by some 15 ppm from run to run,
-    so the secant is kept within reach of the fit's slope."""
-    for (v1, e1), (v0, e0) in zip(readings[::-1], readings[-2::-1]):
-        if abs(v1 - v0) > 1e-4:
-            return float(np.clip((e1 - e0) * 1e-6 * FTARGET / (v1 - v0), 0.5 * gain, 1.2 * gain))
-    return gain
+def newton_step(vctrl, error_ppm, gain):
+    """vctrl moved against an in-place reading in ppm, on NEWTON_SLOPE of the fit's gain in Hz/V."""
+    return vctrl - error_ppm * 1e-6 * FTARGET / (NEWTON_SLOPE * gain)
 
 
 def pump_and_filter(corner, vctrl):

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import Loop  # noqa: E402
+from benches.loop import OSC_STEP, Loop  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
 from model import fit, params, sim  # noqa: E402
@@ -95,7 +95,9 @@ def main():
     figures = {}
     missing = []
     try:
-        loop = Loop(corner)
+        # The curve is read at 50 points a cycle. It reads about 0.1 % slow, which moves the lock point some
+        # 60 mV and the loop's figures by about 1 % at most.
+        loop = Loop(corner, largest=2 * OSC_STEP)
         table, band, osc, dividers = fit.oscillator(corner, loop)
         values = fit.loop_params(corner, table, band, osc, dividers)
         path = corner.folder / "model_params.txt"

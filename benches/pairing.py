@@ -16,7 +16,7 @@ INSTANTS = 16            # arm instants a selection, stepped over one period
 SLOT = 3 * PERIOD + PERIOD / INSTANTS
 ARM_HIGH = 0.9e-9        # long enough for the retiming to wait a whole period and take both edges
 SETTLE = 1.0e-9          # after a selection change, before the first arm
-MAX_STEP = 2e-12         # 200 points a phase cycle
+MAX_STEP = 4e-12         # 100 points a phase cycle, against a pairing tolerance of 60 ps
 SELECTIONS = [(kind, sel) for kind in ("rr", "rf") for sel in range(4)]
 
 

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import BANDS, CHAIN_HOLD, FTARGET, LONG_HOLD, OSC_STEP, Loop  # noqa: E402
+from loop import BANDS, FTARGET, LONG_HOLD, OSC_STEP, TABLE_HOLD, Loop  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -45,10 +45,10 @@ def figures_of(table, low, high):
 
 def main():
     corner = Corner()
-    oscillator = Loop(corner)
+    oscillator = Loop(corner, largest=2 * OSC_STEP)  # 50 points a cycle
     low, high = oscillator.window
     points = [(band, level) for level in (low, high) for band in range(BANDS)]
-    readings = oscillator.oscillator_frequencies("bands", points)
+    readings = oscillator.oscillator_frequencies("bands", points, hold=TABLE_HOLD)
     table = {}
     for (band, level), frequency in zip(points, readings):
         table.setdefault(band, {})[level] = frequency
@@ -67,8 +67,8 @@ def main():
     figures = figures_of(table, low, high)
     figures.update({
         "settle_error_mhz": (table[0][high] - held) / 1e6,
-        "hold_ns": CHAIN_HOLD * 1e9,
-        "step_ps": OSC_STEP * 1e12,
+        "hold_ns": TABLE_HOLD * 1e9,
+        "step_ps": oscillator.largest * 1e12,
         "cpu_s": sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)),
     })
     for name, value in figures.items():

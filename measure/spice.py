@@ -14,17 +14,28 @@ class SimulationError(RuntimeError):
 
 
 def run_ngspice(folder, name, lines):
-    """Writes the deck name.sp in folder and runs it in batch; returns ngspice's printout, kept in name.log."""
+    """Writes the deck name.sp in folder and runs it in batch; returns ngspice's printout, kept in name.log. The
+    run's CPU time goes to runs.log."""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
+    before = os.times()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = os.times()
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
+    with open(folder / "runs.log", "a") as log:
+        log.write(f"ngspice run {name}: {after.children_user - before.children_user:.1f} s CPU\n")
     found = FAILURE.search(text)
     if done.returncode or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({reason}); see {name}.log")
     return text
+
+
+def alters(case):
+    """Control lines that set sources' DC values, or a whole vector where the value is a list (@vband0[pwl])."""
+    return [f"alter {source} = [ {' '.join(f'{v:.6g}' for v in value)} ]" if isinstance(value, (list, tuple))
+            else f"alter {source} dc = {value:.6g}" for source, value in case.items()]
 
 
 class Corner:
@@ -54,9 +65,7 @@ class Corner:
         step, stop, largest = tran
         control = [f"stop when {condition}" for condition in stops]
         for number, case in enumerate(cases):
-            # a list sets a source's whole vector, as in @vband0[pwl]
-            control += [f"alter {source} = [ {' '.join(f'{v:.6g}' for v in value)} ]" if isinstance(value, (list, tuple))
-                        else f"alter {source} dc = {value:.6g}" for source, value in case.items()]
+            control += alters(case)
             control += [f"tran {step:.6g} {stop:.6g} 0 {largest:.6g}", f"wrdata {name}_{number}.txt {' '.join(probes)}", "destroy all"]
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{path}"' for path in includes]

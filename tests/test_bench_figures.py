@@ -67,6 +67,67 @@ def test_bands_pair_only_across_bit_0():
     assert all(len(group) == 2 and group[1] == group[0] + 1 and group[0] % 2 == 0 for group in groups)
 
 
+# BAND SEARCH
+
+def searcher():
+    oscillator = loop.Loop.__new__(loop.Loop)
+    oscillator.vdd = 1.8
+    return oscillator
+
+
+def trials_run(table):
+    """Walks the search's control lines as ngspice would, with each trial reading the table: the groups run."""
+    control, _ = searcher().search_control(0.9)
+    run, flags, taken, conditions = [], {}, [True], []
+    for line in control:
+        words = line.split()
+        if words[0] == "if":
+            value = taken[-1] and (flags[words[1]] if len(words) == 2 else not flags[words[1]])
+            conditions.append(value)
+            taken.append(value)
+        elif words[0] == "else":
+            taken[-1] = taken[-2] and not conditions[-1]
+        elif words[0] == "end":
+            taken.pop()
+            conditions.pop()
+        elif words[0] == "wrdata" and taken[-1]:
+            group = [int(band) for band in words[1][len("search_"):-len(".txt")].split("_")]
+            run.append(group)
+            names = ["fast0", "fast1"][2 - len(group):]
+            flags = {name: table[band] > loop.FTARGET for name, band in zip(names, group)}
+    return run
+
+
+def tables():
+    # 5.0 GHz placed at every band, between bands and beyond both ends, in 60 MHz steps
+    for top in np.arange(4.95e9, 5.95e9, 20e6):
+        yield [top - 60e6 * band for band in range(16)]
+
+
+def test_search_runs_what_the_choice_needs():
+    for table in tables():
+        run = trials_run(table)
+        readings = {band: table[band] for group in run for band in group}
+        assert loop.choose_band(readings) == loop.choose_band(table)
+
+
+def test_search_runs_about_a_third_of_the_table():
+    for table in tables():
+        assert sum(len(group) for group in trials_run(table)) <= 6
+
+
+def test_search_reads_odd_bands_after_their_partner():
+    for table in tables():
+        assert all(group[0] % 2 == 0 and (len(group) == 1 or group[1] == group[0] + 1) for group in trials_run(table))
+
+
+def test_search_has_no_empty_branch():
+    control, _ = searcher().search_control(0.9)
+    assert all(not (line.startswith("if") and after in ("else", "end")) for line, after in zip(control, control[1:]))
+    assert all(not (line == "else" and after == "end") for line, after in zip(control, control[1:]))
+    assert sum(line.startswith("if") for line in control) == control.count("end")
+
+
 # LOOP FIGURES
 
 def clock(t, first, period, vdd=1.8, ramp=20e-12):
@@ -284,32 +345,36 @@ def test_pll_top_run_stops_after_its_reading():
     assert "resume" in whole and "v(xip.xpll.fb)" in whole
 
 
+# LOCK POINT
+
+def test_lock_vctrl_of_a_line():
+    # 4.95 GHz at 0.9 V and 100 MHz/V: 5.0 GHz at 1.4 V
+    oscillator = searcher()
+    oscillator.window = (0.4, 1.35)
+    assert oscillator.lock_vctrl({"f0": 4.95e9, "kv1": 100e6, "kv2": 0.0, "vmid": 0.9}) == pytest.approx(1.4)
+
+
+def test_lock_vctrl_of_a_curve_takes_the_root_in_the_window():
+    # 5.0 GHz at 1.0 V on a parabola whose other root lies far outside the window
+    oscillator = searcher()
+    oscillator.window = (0.4, 1.35)
+    fit = {"f0": 5.0e9 - 100e6 * 0.1 - 10e6 * 0.1 ** 2, "kv1": 100e6, "kv2": 10e6, "vmid": 0.9}
+    assert oscillator.lock_vctrl(fit) == pytest.approx(1.0)
+
+
 # NEWTON STEP ON VCTRL
 
 GAIN = 100e6
 
 
-@pytest.mark.parametrize("readings", [[(1.000, -30.0), (1.004, 30.0)], [(1.004, 30.0), (1.000, -30.0)]])
-def test_secant_slope_of_two_readings(readings):
-    # 60 ppm of 5 GHz over 4 mV
-    assert loop.secant_slope(readings, GAIN) == pytest.approx(75e6)
+def test_newton_step_of_a_known_reading():
+    # 80 ppm of 5 GHz is 400 kHz, 5 mV on 80 MHz/V
+    assert loop.newton_step(1.000, 80.0, GAIN) == pytest.approx(0.995)
 
 
-def test_secant_slope_takes_the_newest_pair():
-    assert loop.secant_slope([(1.000, -30.0), (1.004, 30.0), (1.008, 80.0)], GAIN) == pytest.approx(62.5e6)
-
-
-def test_secant_slope_skips_a_repeated_level():
-    assert loop.secant_slope([(1.000, -30.0), (1.004, 30.0), (1.004, 28.0)], GAIN) == pytest.approx(75e6)
-
-
-def test_secant_slope_stays_within_reach_of_the_fit():
-    assert loop.secant_slope([(1.000, 0.0), (1.001, 100.0)], GAIN) == pytest.approx(1.2 * GAIN)
-    assert loop.secant_slope([(1.000, 10.0), (1.004, -10.0)], GAIN) == pytest.approx(0.5 * GAIN)
-
-
-def test_secant_slope_of_one_reading_is_the_fit():
-    assert loop.secant_slope([(1.000, 40.0)], GAIN) == GAIN
+def test_newton_step_moves_against_the_reading():
+    assert loop.newton_step(1.000, -40.0, GAIN) == pytest.approx(1.0025)
+    assert loop.newton_step(1.000, 0.0, GAIN) == 1.000
 
 
 # DIVIDER DELAY
