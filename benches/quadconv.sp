@@ -224,9 +224,10 @@ cfb fb vss 10f  $ PFD input and route
 * DUTY RANGE MARGIN
 * The high time must be trimmable by the code-32 offset plus three sigma of converter
 * mismatch either way, with a third of the reach to spare. Three sigma of the high time is
-* 8.1 ps at tt and 14.0 ps at ss over six fixed-seed mismatch samples of the quad (24
-* converters). The ss figure is taken below 1.75 V and the tt figure above, so ff uses tt's.
-.param duty_mismatch_ps={vdd < 1.75 ? 14.0 : 8.1}
+* 9.6 ps at tt and 20.7 ps at ss over 16 fixed-seed mismatch samples of one drawn converter,
+* extracted and driven by the quad's own latch waveforms at that corner. The ss figure is
+* taken below 1.75 V and the tt figure above, so ff uses tt's.
+.param duty_mismatch_ps={vdd < 1.75 ? 20.7 : 9.6}
 .meas tran duty_reach_down_ps param='duty_rise_0_ps-duty_fall_0_ps'
 .meas tran duty_reach_up_ps param='duty_fall_63_ps-duty_rise_63_ps'
 .meas tran duty_range_margin param='min(1-(duty_offset_ps+duty_mismatch_ps)/duty_reach_down_ps, 1-(duty_mismatch_ps-duty_offset_ps)/duty_reach_up_ps)'

@@ -20,3 +20,5 @@ On the first extracted quad the quadconv testbench put the code-32 duty of the f
 | ff | 48.8 % | 47.8 % | 5.1 / 8.7 ps | 9.9 / 37.7 ps | -0.48 | 0.55 |
 
 Duty is phase Q's. The quad draws 18.4 mA at tt, as before. Runs: quadconv testbench through `signoff sim` on the extracted quad, before and after (the runs after also carry div2's 11 fF of estimated clock wiring). The causes were ranked on copies of the extracted netlist with one device or capacitor changed at a time, in the same testbench, and on one extracted converter driven by the latch waveforms of an ss run.
+
+The slower duty edge costs mismatch. One extracted converter driven by the recorded ss latch waveforms, with the kit's mismatch models and fixed seeds, gave a high-time sigma of 6.9 ps over 16 converters with the new sizes and 3.5 ps over 12 with the old ones (3.2 ps over 12 at tt with the new sizes). The reach toward code 0 at ss (27.0 ps) still covers the offset plus three of these sigmas (21.5 ps), which the old sizes did not (16.5 ps against 44.5 ps). The margin row itself takes three sigma as 14.0 ps at ss from an earlier mismatch run, so with 20.7 ps it would read 0.20 at ss.
