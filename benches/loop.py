@@ -436,7 +436,7 @@ TOP_PPM = 12             # pll_top's own reading, kept inside DECIDE_PPM for the
 # pulls a reading that starts 100 to 200 ppm off part of the way back, so a secant from there takes too small a
 # slope and overshoots, while near 5.0 GHz the in-place slope is about the fit's.
 NEWTON_SLOPE = 0.8
-TOP_ATTEMPTS = 6
+TOP_ATTEMPTS = 8
 IP_ATTEMPTS = 2
 IP = "xip.xpll."
 TOP = "xpll."
@@ -614,6 +614,7 @@ def ten(corner):
     # IN PLACE, PLL_TOP ALONE
     # Newton steps on vctrl's initial condition run on pll_top with the monitor's taps, at about half the whole
     # IP's cost, until it reads within TOP_PPM after SETTLE_CYCLES reference cycles.
+    last = None
     for attempt in range(TOP_ATTEMPTS):
         output = f"top_{attempt}.txt"
         waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
@@ -623,7 +624,7 @@ def ten(corner):
                     f"reads {error_ppm:+.1f} ppm")
         if abs(error_ppm) < TOP_PPM:
             break
-        vctrl = newton_step(vctrl, error_ppm, gain)
+        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
     else:
         raise SimulationError(f"pll_top did not read within {TOP_PPM} ppm of 5.0 GHz in place in {TOP_ATTEMPTS} attempts")
     top_attempts = attempt + 1
@@ -641,7 +642,7 @@ def ten(corner):
         if moved:
             break
         ref_first = fb_first
-        vctrl = newton_step(vctrl, error_ppm, gain)
+        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
     else:
         raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
     if abs(error_ppm) > IN_PLACE_PPM:
@@ -658,9 +659,15 @@ def ten(corner):
     return figures
 
 
-def newton_step(vctrl, error_ppm, gain):
-    """vctrl moved against an in-place reading in ppm, on NEWTON_SLOPE of the fit's gain in Hz/V."""
-    return vctrl - error_ppm * 1e-6 * FTARGET / (NEWTON_SLOPE * gain)
+def newton_step(vctrl, error_ppm, gain, last=None):
+    """vctrl moved against an in-place reading in ppm, on NEWTON_SLOPE of the fit's gain in Hz/V.
+
+    Where the previous reading, (vctrl, ppm), shows a steeper slope than that, the step takes the measured one,
+    because at ff with the drawn quad the fit's gain was a third of the in-place slope and the steps diverged."""
+    slope = NEWTON_SLOPE * gain
+    if last is not None and vctrl != last[0]:
+        slope = max(slope, (error_ppm - last[1]) * 1e-6 * FTARGET / (vctrl - last[0]))
+    return vctrl - error_ppm * 1e-6 * FTARGET / slope
 
 
 def pump_and_filter(corner, vctrl):

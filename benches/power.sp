@@ -186,7 +186,7 @@ ikick 0 xip.xpll.outp pulse(0 5m 0 20p 20p 100p 1)
 * the quad latch pair and its div2 copy start from one state, since a symmetric pair can
 * rest at its balanced point in a noiseless simulation
 .ic v(xip.xpll.ical)={vdd} v(xip.xpll.icalb)={vdd-0.45}
-.ic v(xip.xpll.xquad.xdummy.mp)={vdd} v(xip.xpll.xquad.xdummy.mn)={vdd-0.45}
+.ic v(xip.xpll.xquad.xdummy_mp)={vdd} v(xip.xpll.xquad.xdummy_mn)={vdd-0.45}
 
 .options method=trap
 .tran 4p 20n 0 4p

@@ -263,7 +263,7 @@ def quad_deck(vdd, segments, controls):
     controls maps en, sel0, sel1, pol and arm to their levels [(time, 0 or 1)]."""
     bits = " ".join(bit_name(trim, phase, bit) for trim in TRIMS for phase in range(4) for bit in range(6))
     lines = ["v_vdd vdd 0 {vdd}", "v_vss vss 0 0",
-             "i_bias vdd ibias 20u", "r_bias vdd ibias 10meg",
+             "i_bias vdd ibias 22.5u", "r_bias vdd ibias 10meg",
              "i_bias_div vdd ibias_div 20u", "r_bias_div vdd ibias_div 10meg",
              "* clock at CML levels behind 50 Ohm",
              "v_clkp srcp 0 pulse({vdd-0.45} {vdd} 0 40p 40p 60p 200p)",

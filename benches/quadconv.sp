@@ -12,7 +12,7 @@ Quadrature divider and CML-to-CMOS converters at the lane loads
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vground vss 0 0
-ibias vdd ibias 20u
+ibias vdd ibias 22.5u  $ the bias cell's quad output
 rbias vdd ibias 10meg
 ibiasdiv vdd ibias_div 20u
 rbiasdiv vdd ibias_div 10meg

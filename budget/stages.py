@@ -67,7 +67,7 @@ cslip phase_slip 0 5f
 def chain_probes():
     nodes = ["v(ical)", "v(icalb)", "v(xquad.qcal)", "v(xquad.qcalb)"]
     for phase in PHASES:
-        nodes += [f"v(xquad.xconv{phase}.{node})" for node in CONVERTER_NODES] + [f"v({phase})"]
+        nodes += [f"v(xquad.xconv{phase}_{node})" for node in CONVERTER_NODES] + [f"v({phase})"]
     nodes += ["v(xdiv2.sp)", "v(xdiv2.sn)", "v(xdiv2.xconv.swing)", "v(xdiv2.xconv.swingb)", "v(div1250)"]
     nodes += [f"v(xtspc8.xstage{k}.b)" for k in (1, 2, 3)]
     nodes += ["v(xtspc8.q1)", "v(xtspc8.q2)", "v(xtspc8.q3)", "v(xtspc8.c2)", "v(xtspc8.c3)", "v(xtspc8.q3b)", "v(fb_div)"]
@@ -109,7 +109,7 @@ def chain_figures(waves, vdd):
     }
     for phase in PHASES:
         for stage, node in zip(CONVERTER_STAGES, CONVERTER_NODES + [None]):
-            probe = f"v(xquad.xconv{phase}.{node})" if node else f"v({phase})"
+            probe = f"v(xquad.xconv{phase}_{node})" if node else f"v({phase})"
             slews[f"{stage}_{phase}"] = slew(t, waves[probe], half)
     named = {"div2_conv_in": "xdiv2.xconv.swing", "div2_conv_b1": "xdiv2.xconv.swingb", "div2_conv_b2": "div1250",
              "tspc_buf": "fb_div"}

@@ -77,7 +77,9 @@ plan, by reading and arithmetic alone.
      - A quad bench calibrated on a monitor transfer fitted elsewhere never sees its own taps' mismatch.
      - serious
      - Each mismatch sample simulates its own quad and taps.
-     - not built yet: the quad mismatch bench
+     - ``quad`` bench: each sample's drawn quad with mon_tap, and its own mon_ta, mon_vro and mon_dly runs, with
+       the sample's mismatch; rows spacing_after_trim and duty_after_trim (listed as unmet, see the drawn quad's
+       cases below)
    * - R9
      - Trap at 50 points a cycle reads an LC tank 0.13 % slow.
      - minor
@@ -136,8 +138,9 @@ A second reading of the plan and the specification, again by reading alone, adde
      - Average each reading over many conversions before a trim decision, and carry monitor noise in the budget.
      - spacing_cal averages 16 conversions in each chop state with the delay code dithered by one code; logic
        bench cases ``cal_duty_large``, ``done_stall`` and ``reset_ref_loss`` calibrate against 0.4 ps rms of
-       noise a conversion to 0.83 ps of spacing or better. The budget's monitor noise term and the quad mismatch
-       bench are not built yet.
+       noise a conversion to 0.83 ps of spacing or better. The ``quad`` bench adds 0.28 ps rms a conversion at
+       the amplifier's input, the budget's 0.15 ps at three sigma after 32 conversions (N7), from a generator
+       seeded by the mismatch sample.
 
 Found while building
 --------------------
@@ -452,6 +455,110 @@ found while building. The monitor does not meet its rows yet, so most cases stay
      - None yet.
      - ``monitor`` bench gain, duty and over-range figures at tt and ss
 
+The drawn quad and its mismatch bench
+------------------------------------
+
+The quad was drawn in Magic Tcl (``layout/quad.tcl``, with the converter cell in ``layout/quad_conv.tcl``) and
+signed off on its own in ``signoff/quad.toml``. These cases were found by running the extracted quad in the block
+benches and in the quad mismatch bench, whose method is given first.
+
+The ``quad`` bench runs once for each of the 8 fixed-seed mismatch samples at each corner. One transient of the
+extracted quad, with its lane loads, div2 and tspc8 on ``ical`` and ``icalb`` and mon_tap on its outputs, reads
+every phase's edges at mid codes under each of the eight tap selections, the delays from each phase to the start
+and stop lines, and each phase's rising and falling edge at skew and duty codes 0, 16, 48 and 63. Short runs of
+mon_ta (8 points over plus and minus 40 ps in each chop state, and bypass), of mon_vro's rings (both periods and
+the lead) and of mon_dly (10 codes) give the sample's monitor parts. Readings between these runs are interpolated
+piecewise-linearly in the code tables, and a count is formed as 127 less the whole steps from the vernier's lead,
+clamped at 0 and 127 with over raised, plus 0.28 ps rms of noise at the amplifier's input (Q5). spacing_cal runs in
+Verilator on those counts, and the transient then resumes at the codes that it reached, so the row figures come
+from transistors alone. The composed reading carries what the measured tables carry. It leaves out the digitizer
+faults of the monitor's own rows (early over-range, the detector's wrap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L1
+     - The first drawn quad missed quad_spacing_mid at ss with 2.35 ps (Q rise to Ib rise 97.6 ps), because the div2
+       copy's clock wiring loaded ``qcal`` and ``qcalb`` about 11 fF more than div2 loaded ``ical`` and ``icalb``,
+       and the master-slave crossing left each output pair 1.5 to 4 fF apart.
+     - serious
+     - The copy's latches are turned over and its slave mirrored, the div2 port repeats the copy's clock lines,
+       balancing lines are added on ``icalb`` and ``qcal``, and div2's schematic carries 11 fF of estimated
+       wiring on each input.
+     - ``signoff run signoff/quad.toml``: quad_spacing_mid 0.52, 1.29 and 0.96 ps at tt, ss and ff, while
+       designing
+   * - L2
+     - On the extracted quad the converters ran at 58.5 % duty at ss at code 32, and the skew step across code 32
+       was 0.45, 0.92 and 0.32 ps at tt, ss and ff, against 0.19, 0.36 and 0.10 ps on the schematic. The input
+       stage's and stage f's rise and fall paths drifted 30 ps apart from tt to ss, and the drawn bank's carry
+       into bit 5 was 5 to 13 LSB strong.
+     - serious
+     - Stage f 4 and 7.8 um, stage c nfet 2.7 um, a weaker duty-bank base, bit-5 resistors of 1.2 um (skew) and
+       1.15 um (duty) (quad failure notes).
+     - ``quadconv`` on the extracted quad: quad_skew_lsb 0.10, 0.18 and 0.08 ps, duty at code 32 within 2.5 % at
+       every corner, while designing
+   * - L3
+     - The retuned converters have about twice the high-time mismatch at ss (three sigma 20.7 ps against 14.0 ps),
+       and the duty-margin figure still used the old value.
+     - serious
+     - The figure was refreshed from 16 mismatch samples of one extracted converter, so quad_duty_range_margin now
+       reads 0.20 at ss against 0.333.
+     - ``quadconv`` row quad_duty_range_margin (listed as unmet at ss)
+   * - L4
+     - Magic writes every finger and every unit of an m-device as its own transistor, about 1,100 in the quad, so a
+       bench on the extracted quad ran about ten times slower (``quadconv`` 310 s against 30 s at tt) and the whole
+       of CI would have taken hours.
+     - serious
+     - The benches of ``signoff/proquad.toml`` simulate signoff's extraction with identical parallel fingers folded
+       into one instance (m and mult, so the kit's models keep the mismatch of independent fingers)
+       (``layout/merge_parallel.py``). The drawn quad's own configuration keeps signoff's extraction.
+     - ``quadconv`` at tt on both netlists: spacing_mid 1.3016 and 1.3016 ps, skew_lsb 0.4491 and 0.4489 ps, while
+       designing; unit tests of the folding
+   * - L5
+     - A phase that mon_tap's selection gates connected to a comparator rose about 9 ps late, and the idle monitor
+       left I and Q connected, so the trims were set under one loading and the receiver saw another. The mid-code
+       spacing was 7.7 to 13 ps at tt, mostly from this (M1).
+     - serious
+     - Each phase enters mon_tap through its own NAND with mon_en and three inverters, ahead of the selection
+       gates, so the quad's four outputs see equal loads whatever the selection. The buffers add about 135 ps to
+       both lines and 44 devices, and the pairing bench then found one mispaired reading at tt.
+     - a four-driver testbench outside the benches: each phase edge within 0.02 ps over every selection, where it
+       moved up to 14 ps; ``quad`` bench in CI
+   * - L6
+     - Under mismatch mon_ta's output offset at zero input spans -60 to +59 ps at tt and -94 to +115 ps at ss, wider
+       than the vernier's input window, so readings end over range in both chop states, the chop cancels nothing,
+       and spacing_cal drives the trims to their rails with cal_fail set.
+     - serious
+     - None yet. Larger sources at the same current were tried in twelve ways and none held the gain near 5 and the
+       latency under 1 ns together (mon_ta offset note).
+     - ``quad`` bench rows spacing_after_trim and duty_after_trim (listed as unmet after three attempts)
+   * - L7
+     - mon_tap's stop-less-start delay differs across the eight selections by 16 to 41 ps (rise-to-rise) and 3 to
+       43 ps (rise-to-fall) at tt under mismatch, where M1 asks for 0.3 ps at three sigma.
+     - serious
+     - None yet.
+     - ``quad`` bench tap tables
+   * - L8
+     - In 3 of 8 samples at every corner the vernier's fast ring is slower than the slow one, so the conversion
+       never ends (M6).
+     - serious
+     - Rings of 32 times the area make the step positive in all 24 cases, but the monitor bench then missed 10
+       conversions at tt, so the change is not in place (mon_vro ring note).
+     - ``quad`` bench ring tables
+   * - L9
+     - At ss a mismatch sample's converter stopped toggling at duty code 63, or near skew code 63, in the code
+       tables of the second attempt, so no sample gave the after-trim figures there.
+     - serious
+     - None yet beyond the retuned duty bank; the calibration walks codes to their rails when the readings are over
+       range (L6).
+     - ``quad`` bench at ss
+
 Plan changes
 ------------
 
@@ -487,5 +594,8 @@ Each change below was forced by a measured figure, or by a case above, and names
   disagreed with the settling run by 24.6 % at tt (``model`` and ``loop`` benches while designing).
 - The monitor's reference and bias follow mon_en, not arm (V2), and its ring dividers stop while mon_rst is high,
   so the logic reads the ring counts before it resets the digitizer.
+- Every proquad bench that uses the quad simulates its extracted netlist with parallel fingers folded (L4), and
+  the quad's schematic carries no wire loads. div2, which is not drawn, carries 11 fF of estimated wiring on each
+  clock input, as its drawn copy in the quad shows (L1).
 - The reference spur is computed with the oscillator gain taken as the plan's 105 MHz/V plus 25 % (131 MHz/V), an
   upper bound, because the pfdcp bench does not search the bands for the lock point.

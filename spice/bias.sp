@@ -28,8 +28,10 @@ xmp2 vco_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=
 xmc2 ib_vco pcasc vco_mid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 xmp3 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 xmc3 ib_buf pcasc buf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-xmp4 quad_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-xmc4 ib_quad pcasc quad_mid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+* The quad takes 22.5 uA: at 20 uA the drawn latch pair's outputs swung 0.26 V at ss and div2 lost count,
+* and at 25 uA a converter stopped toggling at duty code 63 at ss.
+xmp4 quad_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=2 ad=5.87 as=5.87 pd=41.37 ps=41.37
+xmc4 ib_quad pcasc quad_mid vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=1 nf=2 ad=5.87 as=5.87 pd=41.37 ps=41.37
 xmp5 div_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 xmc5 ib_div pcasc div_mid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 xmp6 mon_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87

@@ -372,6 +372,14 @@ def test_newton_step_of_a_known_reading():
     assert loop.newton_step(1.000, 80.0, GAIN) == pytest.approx(0.995)
 
 
+def test_newton_step_takes_a_steeper_measured_slope():
+    # the last step moved vctrl 5 mV and the reading 400 ppm, five times 0.8 of the fit's gain
+    step = loop.newton_step(1.005, 320.0, GAIN, last=(1.000, -80.0))
+    assert step == pytest.approx(1.005 - 320.0 / 400.0 * 0.005)
+    # a shallower measured slope leaves 0.8 of the fit's gain, 64 kHz a mV
+    assert loop.newton_step(1.005, -60.0, GAIN, last=(1.000, -80.0)) == pytest.approx(1.005 + 60.0 * 5e3 / 8e7)
+
+
 def test_newton_step_moves_against_the_reading():
     assert loop.newton_step(1.000, -40.0, GAIN) == pytest.approx(1.0025)
     assert loop.newton_step(1.000, 0.0, GAIN) == 1.000

@@ -105,7 +105,8 @@ def table(run, spec_rows=None):
     values = read_values(run)
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     lines = [f"Figures from `signoff run signoff/proquad.toml` of {stamp:%Y-%m-%d %H:%M} UTC, verdict "
-             f"{verdict}, on schematic netlists with estimated wire loads (no block is drawn yet). "
+             f"{verdict}, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists "
+             "with estimated wire loads for every other block. "
              "Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the "
              "row does not run or a run that gave no figure. A figure marked * was printed by the bench at that "
              "corner, while the row has no value because the run at another corner gave none. "

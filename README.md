@@ -25,6 +25,16 @@ calibration can trim every phase's skew and duty.
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one file each, sized from hand calculation with
 the reasons beside the devices. The top levels `spice/pll_top.sp` and `spice/proquad.sp` are included by the decks.
+The quad is the one drawn block. `layout/quad.tcl` draws it in Magic on the SKY130 PDK, with the converter cell in
+`layout/quad_conv.tcl`: the latch pair's matched devices side by side with shorted dummies, the div2 copy on Q and
+Qb, four converters mirrored about the latch pair so that every phase sees the same wiring, and guard rings round the
+latch pair and the converters' input stages. `signoff/quad.toml` holds the drawn quad to zero DRC errors, an LVS
+match and the row quad_spacing_mid on its extracted netlist. Every bench of `signoff/proquad.toml` that uses the quad
+simulates that extraction, with identical parallel fingers folded into one instance by `layout/merge_parallel.py`,
+which gives the same figures about ten times faster. The layout is plotted in `doc/plots/layout.png`.
+
+![quad layout](doc/plots/layout.png)
+
 The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, clocked by ctl_clk (the reference
 divided by two). Its register map is in `doc/registers.rst`. The real-number loop model is in `model/` and the noise
 budget in `budget/`.
@@ -150,7 +160,9 @@ which `make test` prints.
 | command | what it does |
 |---|---|
 | `make loop` | the settling run and the ten-cycle transistor run at tt, printing their figures (`CORNER=ss` or `CORNER=ff` for the others) |
-| `make test` | what CI runs: the unit tests, then `signoff run signoff/proquad.toml` whole, then the open items |
+| `make test` | what CI runs: the unit tests, the quad's layout and extraction, then `signoff run signoff/proquad.toml` and `signoff run signoff/quad.toml` whole, then the open items |
+| `make layout` | the quad drawn by its Magic script, extracted, and checked by signoff (DRC, LVS, extraction) |
+| `make bench BLOCK=quad SEEDS=mc` | the quad mismatch bench over its 8 fixed-seed samples at one corner (`CORNER=tt` by default) |
 | `make model` | the block runs, the model fit, the Verilator model and, at tt, the noise budget (`CORNER=ss` or `CORNER=ff`) |
 | `make budget` | the noise budget alone at tt, with the plan's loop values |
 | `make logic` | the logic bench around the loop model and the Icarus reset test |
@@ -159,7 +171,8 @@ which `make test` prints.
 | `signoff sim signoff/proquad.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
-Verilator, Icarus Verilog and a C++ compiler, Python 3 with numpy and pytest, and GNU make. The plot scripts also
+Magic, Verilator, Icarus Verilog and a C++ compiler, Python 3 with numpy and pytest, and GNU make. The layout plot
+needs `$PYTHON_EXE` with its klayout module. The plot scripts also
 need matplotlib, which CI does not install.
 
 ## Benches
@@ -201,5 +214,5 @@ to the loop model.
 - `doc/failures/`: one short note for each design failure met, with its cause and fix.
 - `doc/registers.rst`: the control logic's register map.
 - `model/params.md`: the loop model's parameters and where each is measured.
-- `doc/plots/`: the tuning curves and the lock transient at tt, made by `doc/plots/make_plots.py`, and the phase
-  noise by source at tt, made by `doc/plots/phase_noise.py`.
+- `doc/plots/`: the tuning curves and the lock transient at tt, made by `doc/plots/make_plots.py`, the phase
+  noise by source at tt, made by `doc/plots/phase_noise.py`, and the quad's layout, made by `doc/plots/layout.py`.
