@@ -559,6 +559,21 @@ faults of the monitor's own rows (early over-range, the detector's wrap).
        range (L6).
      - ``quad`` bench at ss
 
+   * - L10
+     - At ss div2 lost count on the drawn quad's ``ical`` and ``icalb``, which swung 0.26 V under 78 fF of wiring,
+       so the loop, loop10 and model benches stopped there.
+     - serious
+     - The bias cell gives the quad 22.5 uA, so its latch tails carry 2.8 mA (div2 failure note).
+     - the oscillator chain's deck at ss: div1250 every 804 to 808 ps, while designing; ``loop``, ``loop10`` and
+       ``model`` at ss in CI
+   * - L11
+     - At ff with the drawn quad the ten-cycle run's Newton steps on vctrl overshot about threefold and diverged,
+       because the two-level fit's gain was a third of the in-place slope.
+     - serious
+     - A step takes the slope of the last two readings where that is steeper than 0.8 of the fit's gain (loop10
+       failure note).
+     - unit tests of the step; ``loop10`` at ff in CI
+
 Plan changes
 ------------
 
@@ -594,6 +609,7 @@ Each change below was forced by a measured figure, or by a case above, and names
   disagreed with the settling run by 24.6 % at tt (``model`` and ``loop`` benches while designing).
 - The monitor's reference and bias follow mon_en, not arm (V2), and its ring dividers stop while mon_rst is high,
   so the logic reads the ring counts before it resets the digitizer.
+- The quad takes 22.5 uA from the bias cell, not 20 uA, so that div2 counts at ss on the drawn quad (L10).
 - Every proquad bench that uses the quad simulates its extracted netlist with parallel fingers folded (L4), and
   the quad's schematic carries no wire loads. div2, which is not drawn, carries 11 fF of estimated wiring on each
   clock input, as its drawn copy in the quad shows (L1).
