@@ -436,7 +436,7 @@ TOP_PPM = 12             # pll_top's own reading, kept inside DECIDE_PPM for the
 # pulls a reading that starts 100 to 200 ppm off part of the way back, so a secant from there takes too small a
 # slope and overshoots, while near 5.0 GHz the in-place slope is about the fit's.
 NEWTON_SLOPE = 0.8
-TOP_ATTEMPTS = 8
+TOP_ATTEMPTS = 10
 IP_ATTEMPTS = 2
 IP = "xip.xpll."
 TOP = "xpll."

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from measure import waveform
@@ -7,6 +10,7 @@ from .runs import control_run, device_totals, noise_spectra
 from .rawfile import read_ascii_raw
 from .spectrum import integrate
 
+QUAD_SCHEMATIC = Path(__file__).resolve().parents[1] / "spice/quad.sp"
 PHASES = ["i", "q", "ib", "qb"]
 FREF = 156.25e6
 CHAIN_STEP = 2e-12             # 200 points a 2.5 GHz output cycle
@@ -151,7 +155,7 @@ def stage_deck(vdd, latch_cm, div2_cm, buffer_cm, servo=False):
     # quad latch in track with its data balanced
     lines += ["xs_ql d_ql d_ql clkh_ql clkl_ql op_ql on_ql nb_ql vdd 0 quad_latch",
               "xs_qlbias nb_ql nb_ql 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              "i_ql vdd nb_ql 20u", f"vd_ql d_ql 0 {latch_cm:.4f}", f"vclkh_ql clkh_ql 0 {clock_high:.4f}",
+              "i_ql vdd nb_ql 22.5u", f"vd_ql d_ql 0 {latch_cm:.4f}", f"vclkh_ql clkh_ql 0 {clock_high:.4f}",
               f"vclkl_ql clkl_ql 0 {clock_low:.4f}", "cop_ql op_ql 0 40f", "con_ql on_ql 0 40f"]
 
     # converter copies, one for each stage
@@ -210,6 +214,18 @@ OUTPUTS = {
 }
 
 
+def quad_children(folder):
+    """The quad's latch and converter subcircuits from its schematic, for the stage copies. The benches' netlist
+    holds the drawn quad flat, so these copies carry no wiring of their own."""
+    text = QUAD_SCHEMATIC.read_text()
+    children, count = re.subn(r"^\.subckt quad .*?^\.ends quad\b[^\n]*\n", "", text, flags=re.S | re.M)
+    if count != 1 or ".subckt quad_latch " not in children or ".subckt quad_conv " not in children:
+        raise SimulationError(f"{QUAD_SCHEMATIC} has no quad, quad_latch or quad_conv subcircuit to copy")
+    path = folder / "quad_children.sp"
+    path.write_text(children)
+    return path
+
+
 def crossing_noise(corner, vdd, latch_cm, div2_cm, buffer_cm):
     """rms noise voltage of every stage's output with its input held at its static crossing, integrated over
     1 kHz to 100 GHz (V), and the output densities in V^2/Hz.
@@ -226,8 +242,10 @@ def crossing_noise(corner, vdd, latch_cm, div2_cm, buffer_cm):
     raw = "budget_crossings_op.raw"
     (corner.folder / raw).unlink(missing_ok=True)
     held = {stage: nodes[0] for stage, nodes in swept.items()}
+    children = [quad_children(corner.folder)]
     control_run(corner, "budget_crossings_op", servo,
-                ["op", f"write {raw} {' '.join(f'v({node})' for node in held.values())} {' '.join(outputs.values())}"])
+                ["op", f"write {raw} {' '.join(f'v({node})' for node in held.values())} {' '.join(outputs.values())}"],
+                children)
     point = read_ascii_raw(corner.folder / raw)[0]
     trips = {}
     for stage, node in held.items():
@@ -239,7 +257,7 @@ def crossing_noise(corner, vdd, latch_cm, div2_cm, buffer_cm):
 
     before = [f"alter voff_{stage}_{n} dc = {trips[stage]:.6f}" for stage, nodes in swept.items() for n in range(len(nodes))]
     analyses = [(stage, expression, "vsw", NOISE_SWEEP, []) for stage, expression in OUTPUTS.items()]
-    spectra = noise_spectra(corner, "budget_crossings_noise", body, analyses, before=before)
+    spectra = noise_spectra(corner, "budget_crossings_noise", body, analyses, before=before, includes=children)
     result = {}
     for stage, plot in spectra.items():
         device_totals(plot)

@@ -308,3 +308,26 @@ def test_device_totals_skip_parts_and_refuse_negative_noise():
     plot["onoise_r.xlf.xr1.x0.rbody"] = np.array([-1.0])
     with pytest.raises(SimulationError):
         device_totals(plot)
+
+
+# QUAD CHILDREN
+
+def test_quad_children_drop_the_top_and_keep_the_stages(tmp_path, monkeypatch):
+    from budget import stages
+    schematic = tmp_path / "quad.sp"
+    schematic.write_text(".subckt quad a b\nx1 a b quad_latch\n.ends quad\n\n.subckt quad_latch a b\nr1 a b 1k\n"
+                         ".ends quad_latch\n.subckt quad_conv a b\nr1 a b 1k\n.ends quad_conv\n")
+    monkeypatch.setattr(stages, "QUAD_SCHEMATIC", schematic)
+    text = stages.quad_children(tmp_path).read_text()
+    assert ".subckt quad " not in text and "x1 a b quad_latch" not in text
+    assert ".subckt quad_latch a b" in text and ".subckt quad_conv a b" in text
+
+
+def test_quad_children_fail_without_the_latch(tmp_path, monkeypatch):
+    from budget import stages
+    from measure.spice import SimulationError
+    schematic = tmp_path / "quad.sp"
+    schematic.write_text(".subckt quad a b\n.ends quad\n.subckt quad_conv a b\n.ends quad_conv\n")
+    monkeypatch.setattr(stages, "QUAD_SCHEMATIC", schematic)
+    with pytest.raises(SimulationError):
+        stages.quad_children(tmp_path)
