@@ -437,7 +437,8 @@ TOP_PPM = 12             # pll_top's own reading, kept inside DECIDE_PPM for the
 # slope and overshoots, while near 5.0 GHz the in-place slope is about the fit's.
 NEWTON_SLOPE = 0.8
 TOP_ATTEMPTS = 10
-IP_ATTEMPTS = 2
+IP_ATTEMPTS = 3
+PLACE_TOLERANCE = 100e-12   # first fb edge from the placed reference; a divider cycle is 800 ps
 IP = "xip.xpll."
 TOP = "xpll."
 
@@ -619,9 +620,14 @@ def ten(corner):
         output = f"top_{attempt}.txt"
         waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
                                  in_place_control(vdd, ref_first, output, TOP, go_on=False), output, [includes[0]])
+        placed = ref_first
         error_ppm, ref_first, _ = in_place_reading(waves, vdd, TOP)
         corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
                     f"reads {error_ppm:+.1f} ppm")
+        if abs(ref_first - placed) > PLACE_TOLERANCE:
+            # The dividers started a divider cycle away from the reference, so the pump ran hard and the reading
+            # says nothing of vctrl. The same vctrl is run again with the reference on that first edge.
+            continue
         if abs(error_ppm) < TOP_PPM:
             break
         vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
@@ -641,8 +647,9 @@ def ten(corner):
                     f"first fb edge {fb_first * 1e9:.4f} ns, reads {error_ppm:+.1f} ppm")
         if moved:
             break
+        if abs(fb_first - ref_first) <= PLACE_TOLERANCE:
+            vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
         ref_first = fb_first
-        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
     else:
         raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
     if abs(error_ppm) > IN_PLACE_PPM:

@@ -182,18 +182,18 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own 12 ns run at 100 points a cycle | 503 s / 487 s / 514 s | CI |
+| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by the drawn quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own run with 8 ns of start-up at 50 points a cycle | 503 s / 487 s / 514 s | CI |
 | pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 20 s / 25 s / 23 s | `signoff sim ... pfd` while designing |
 | cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 10 s / 9 s / 10 s | `signoff sim ... cp` while designing |
 | pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 82 s / 90 s / 84 s | CI |
 | divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 44 s / 40 s / 60 s | `signoff sim ... divider` while designing |
-| quadconv | quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 30 s / 27 s / 35 s | CI (ngspice analysis time) |
+| quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 30 s / 27 s / 35 s | CI (ngspice analysis time) |
 | monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 691 s / 775 s / 673 s | CI |
-| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections | 141 s / 139 s / 142 s | CI |
+| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 141 s / 139 s / 142 s | CI |
 | power | the whole IP at tt with the monitor idle, 20 ns | 162 s | CI (ngspice analysis time) |
-| model | pump, pfd, filter, band table, curve and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 346 s / 238 s / 301 s | CI |
-| loop | the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us) and the model comparison | 619 s / 609 s / 697 s | CI |
-| loop10 | the same fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1048 s / 992 s / 1203 s | CI |
+| model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 346 s / 238 s / 301 s | CI |
+| loop | the band search along the logic's own path and the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 619 s / 609 s / 697 s | CI |
+| loop10 | the same search, a two-level fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1048 s / 992 s / 1203 s | CI |
 | logic | the Verilator logic bench (16 cases) and the Icarus reset test | 128 s | CI |
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1.4 s / 1.4 s / 1.9 s | CI (ngspice analysis time) |
 
