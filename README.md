@@ -116,11 +116,7 @@ reference cycles on transistors alone, monitor idle. It passes only where every 
 oscillator edges and the phase error shrinks by at least half of what the linear loop predicts from the measured
 pump current, filter and oscillator gain. Every figure is measured from the waveforms.
 
-In the CI run of the results table, the ten-cycle run's phase error went from 60 ps to 32.6, 36.9 and 34.0 ps at
-tt, ss and ff against a linear prediction of 39.0, 39.8 and 38.8 ps, with 32 oscillator edges in every reference
-period, after the whole IP read -1.1, -2.3 and -4.2 ppm in place. The settling run ended 4.6, 2.5 and 7.0 ps from
-the reference, all of one sign, so some static offset is left after the pfd's repair. The whole CI run took 46
-minutes on 8 cores and about 200 CPU minutes, over the 180 that CI aims at (listed in `signoff/pending`).
+In the CI run of the results table (2026-12-20 22:50 UTC), the ten-cycle run's phase error went from 60 ps to 32.6 and 35.0 ps at tt and ff against a linear prediction of 38.9 and 38.7 ps, with 32 oscillator edges in every reference period, after the whole IP read +5.8 and -7.8 ppm in place. At ss that run stopped before the ten cycles, because its in-place start did not converge: the dividers began one div2 cycle away from the reference in some starts. The bench now reruns such a start, and `signoff sim signoff/proquad.toml loop10 --corner ss` then went from 60 ps to 38.3 ps against 39.6 ps, after -3.6 ppm in place; that mend has not yet been through a whole CI run. The settling run ended 4.9, 6.3 and 5.0 ps from the reference. The whole CI run took about 193 CPU minutes for its spec check, over the 180 that CI aims at (listed in `signoff/pending`).
 
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/lock_tt.png)
@@ -178,24 +174,25 @@ need matplotlib, which CI does not install.
 ## Benches
 
 Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
-(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-20 16:50 UTC; the decks without a timer of their own then are given from a run while designing.
+(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-20 22:50 UTC, on 8 cores that were also running other benches, so its CPU times run high. signoff runs the quad bench's mismatch samples at tt alone; `make bench BLOCK=quad SEEDS=mc CORNER=ss` runs them at another corner.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by the drawn quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own run with 8 ns of start-up at 50 points a cycle | 503 s / 487 s / 514 s | CI |
-| pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 20 s / 25 s / 23 s | `signoff sim ... pfd` while designing |
-| cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 10 s / 9 s / 10 s | `signoff sim ... cp` while designing |
-| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 82 s / 90 s / 84 s | CI |
-| divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 44 s / 40 s / 60 s | `signoff sim ... divider` while designing |
-| quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 30 s / 27 s / 35 s | CI (ngspice analysis time) |
-| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 691 s / 775 s / 673 s | CI |
-| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 141 s / 139 s / 142 s | CI |
-| power | the whole IP at tt with the monitor idle, 20 ns | 162 s | CI (ngspice analysis time) |
-| model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 346 s / 238 s / 301 s | CI |
-| loop | the band search along the logic's own path and the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 619 s / 609 s / 697 s | CI |
-| loop10 | the same search, a two-level fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1048 s / 992 s / 1203 s | CI |
-| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 128 s | CI |
-| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1.4 s / 1.4 s / 1.9 s | CI (ngspice analysis time) |
+| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by the drawn quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own run with 8 ns of start-up at 50 points a cycle | 318 s / 285 s / 403 s | CI |
+| pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 6 s / 6 s / 6 s | CI (ngspice analysis time) |
+| cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 9 s / 10 s / 11 s | CI (ngspice analysis time) |
+| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 105 s / 102 s / 105 s | CI |
+| divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 47 s / 41 s / 57 s | CI (ngspice analysis time) |
+| quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 43 s / 38 s / 45 s | CI (ngspice analysis time) |
+| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 940 s / 1040 s / 920 s | CI |
+| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 91 s / 86 s / 97 s | CI |
+| power | the whole IP at tt with the monitor idle, 20 ns | 245 s | CI (ngspice analysis time) |
+| model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 382 s / 254 s / 342 s | CI |
+| loop | the band search along the logic's own path and the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 617 s / 607 s / 761 s | CI |
+| loop10 | the same search, a two-level fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1225 s / 1174 s / 1301 s | CI at tt and ff; ss from `signoff sim ... loop10 --corner ss` after the in-place mend |
+| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 158 s | CI |
+| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 2 s / 1 s | CI (ngspice analysis time) |
+| quad | for each of 8 fixed-seed mismatch samples at tt: the drawn quad with mon_tap (settling, eight tap selections, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_ta, mon_vro and mon_dly runs, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 91 to 116 s a sample, 873 s for 8 | CI |
 
 The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 481 s on
 8 cores; `lf_r1_short` reruns the model bench at every corner.
