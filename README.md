@@ -42,32 +42,32 @@ budget in `budget/`.
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` in the clean-clone CI run of 2026-12-20 16:50 to 17:36 UTC (commit 6bcdf7f), on schematic netlists with estimated wire loads (no block is drawn yet). That run's verdict was FAIL from the lock check alone, since the quad's locked limits had not been copied yet, with its spec check OPEN. A second clean-clone run of commit 9bf1be7 with them copied (17:36 to 18:21 UTC) ended SIGNOFF OPEN, with the same spec failures. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` of 2026-12-20 23:39 UTC, verdict FAIL, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists with estimated wire loads for every other block. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_coverage_low | <= 4.95 GHz | 4.616 | 4.327 | 4.904 | pass |
-| band_coverage_high | >= 5.05 GHz | 5.406 | 5.1 | 5.745 | pass |
-| band_overlap | >= 0.25 band | 0.3942 | 0.3073 | 0.4213 | pass |
-| bandwidth | 1 to 3 MHz | 1.967 | 2.09 | 1.686 | pass |
-| phase_margin | >= 55 deg | 64.6 | 63.57 | 63.27 | pass |
-| cold_start | <= 25 us | 11.1 | 10.26 | 11.27 | pass |
-| jitter | <= 1.5 ps rms | 0.5327 |  |  | pass |
-| jitter_stretch | <= 1.2 ps rms | 0.5327 |  |  | not run (stretch) |
+| band_coverage_low | <= 4.95 GHz | 4.612 | 4.325 | 4.9 | pass |
+| band_coverage_high | >= 5.05 GHz | 5.402 | 5.096 | 5.741 | pass |
+| band_overlap | >= 0.25 band | 0.3987 | 0.2941 | 0.4211 | pass |
+| bandwidth | 1 to 3 MHz | 1.966 | 2.043 | 1.724 | pass |
+| phase_margin | >= 55 deg | 64.6 | 63.73 | 63.42 | pass |
+| cold_start | <= 25 us | 11 | 10.46 | 10.26 | pass |
+| jitter | <= 1.5 ps rms | 0.541 |  |  | pass |
+| jitter_stretch | <= 1.2 ps rms | 0.541 |  |  | not run (stretch) |
 | reference_spur | <= -40 dBc | -85.06 | -82.14 | -86.19 | pass |
-| spacing_after_trim | <= 2 ps |  |  |  | pending |
-| duty_after_trim | <= 0.75 % |  |  |  | pending |
-| monitor_accuracy | <= 1.5 ps |  |  | 24.39 * | not run (stretch) |
-| power | <= 70 mW | 52.88 |  |  | pass |
-| lock_typical_phase | <= 30 ps | 4.586 |  |  | pass |
-| lock_typical_frequency | <= 20 ppm | 1.158 |  |  | pass |
-| lock_corners_phase | <= 30 ps | 4.586 | 2.515 | 6.972 | pass |
-| lock_corners_frequency | <= 20 ppm | 1.158 | 3.391 | 0.1293 | pass |
+| spacing_after_trim | <= 2 ps | 14.08 |  |  | pending |
+| duty_after_trim | <= 0.75 % | 6.152 |  |  | pending |
+| monitor_accuracy | <= 1.5 ps |  |  | 8.991 * | not run (stretch) |
+| power | <= 70 mW | 54.03 |  |  | pass |
+| lock_typical_phase | <= 30 ps | 4.859 |  |  | pass |
+| lock_typical_frequency | <= 20 ppm | 0.4528 |  |  | pass |
+| lock_corners_phase | <= 30 ps | 4.859 | 6.343 | 4.973 | pass |
+| lock_corners_frequency | <= 20 ppm | 0.4528 | 3.513 | 0.07949 | pass |
 | lock10_typical_count | <= 0 cycles | 0 |  |  | pass |
 | lock10_typical_correction | >= 1 | 1 |  |  | pass |
-| lock10_corners_count | <= 0 cycles | 0 | 0 | 0 | pass |
-| lock10_corners_correction | >= 1 | 1 | 1 | 1 | pass |
-| model_agreement | <= 20 % | 19.37 | 14.07 | 8.831 | pass |
+| lock10_corners_count | <= 0 cycles | 0 * |  | 0 * | error |
+| lock10_corners_correction | >= 1 | 1 * |  | 1 * | error |
+| model_agreement | <= 20 % | 18.29 | 13.94 | 7.169 | pass |
 | logic_bench | <= 0 | 0 |  |  | pass |
 | logic_cases | >= 6 | 16 |  |  | pass |
 | logic_reset | <= 0 | 0 |  |  | pass |
@@ -88,22 +88,30 @@ Figures from `signoff run signoff/proquad.toml` in the clean-clone CI run of 202
 | divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | pass |
 | monitor_over_range_high | >= 1 | 0 | 0 | 0 | pending |
 | monitor_over_range_low | >= 1 | 0 | 0 | 0 | pending |
-| quad_skew_lsb | <= 0.4 ps | 0.1874 | 0.3627 | 0.09709 | pass |
-| quad_duty_range_margin | >= 0.333 | -0.05709 | -0.4394 | -0.304 | pending |
+| quad_skew_lsb | <= 0.4 ps | 0.1007 | 0.1866 | 0.08197 | pass |
+| quad_duty_range_margin | >= 0.333 | 0.3779 | -0.07965 | 0.5542 | pending |
 | divider_fb_fast | 15.99 to 16.01 | 16 | 16 | 16 | pass |
 | divider_idle_out | <= 0 | 0 | 0 | 0 | pass |
 | divider_idle_fb | <= 0 | 0 | 0 | 0 | pass |
-| monitor_pairing | <= 0 | 0 | 6 | 0 | pending |
-| monitor_duty_chop0 | <= 1 ps | 53.79 | 89.99 | 21.08 | pending |
-| monitor_duty_chop1 | <= 1 ps | 57.51 * |  | 20.31 * | pending |
-| monitor_fall_rise | -1 to 1 ps |  |  | 22.36 * | pending |
-| monitor_conversion | <= 100 ns |  |  | 25.27 * | pending |
-| monitor_latency | <= 1 ns |  |  | 0.5023 * | pending |
-| monitor_devices | <= 450 | 546 | 546 | 546 | pending |
-| monitor_idle | <= 5 uA | 0.02964 | 0.5107 | 0.006018 | pass |
+| monitor_pairing | <= 0 | 1 | 5 | 0 | pending |
+| monitor_duty_chop0 | <= 1 ps | 23.86 | 39.94 | 5.893 | pending |
+| monitor_duty_chop1 | <= 1 ps |  |  | 5.285 * | pending |
+| monitor_fall_rise | -1 to 1 ps |  |  | 6.338 * | pending |
+| monitor_conversion | <= 100 ns |  |  | 25.74 * | pending |
+| monitor_latency | <= 1 ns |  |  | 0.5022 * | pending |
+| monitor_devices | <= 450 | 590 | 590 | 590 | pending |
+| monitor_idle | <= 5 uA | 0.04765 | 0.8013 | 0.01052 | pass |
 | monitor_idle_outputs | <= 0 | 0 | 0 | 0 | pass |
-| monitor_missed | <= 0 | 2 | 7 | 0 | pending |
+| monitor_missed | <= 0 | 2 | 3 | 0 | pending |
 <!-- end of results -->
+
+The drawn quad's own configuration (`signoff run signoff/quad.toml`, same CI run) ended SIGNOFF PASS: zero DRC errors
+in the kit's KLayout deck and Magic's full rules, an LVS match, area 37,787 um2, and the layout fault
+`quad_copy_clock_via` caught by LVS. It simulates signoff's own extraction, about 300 s of ngspice a corner.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| quad_spacing_mid | <= 2 ps | 0.603 | 1.113 | 1.008 | pass |
 
 The closed loop is judged by two runs at each corner, since one transistor run from a phase step to lock would
 take hours. The settling run (`loop`) fits the behavioural oscillator to the IP's own oscillator chain at that
@@ -194,7 +202,7 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 2 s / 1 s | CI (ngspice analysis time) |
 | quad | for each of 8 fixed-seed mismatch samples at tt: the drawn quad with mon_tap (settling, eight tap selections, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_ta, mon_vro and mon_dly runs, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 91 to 116 s a sample, 873 s for 8 | CI |
 
-The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 481 s on
+The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 505 s on
 8 cores; `lf_r1_short` reruns the model bench at every corner.
 
 The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
