@@ -696,9 +696,9 @@ def calibrate(folder, tables, seed):
     work.mkdir(exist_ok=True)
     write_tables(work / "tables.txt", tables, NOISE_RMS, seed)
     # The model is small, so the C++ is compiled without optimisation to keep the build short.
-    build = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-MAKEFLAGS",
-             "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", "--top-module", "quad_cal_tb", "-Mdir", str(work / "obj"),
-             "-o", "quad_cal_tb"] + [str(ROOT / name) for name in RTL_FILES]
+    build = ["verilator", "--binary", "--timing", f"-I{ROOT / 'tb'}", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+             "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", "--top-module", "quad_cal_tb", "-Mdir",
+             str(work / "obj"), "-o", "quad_cal_tb"] + [str(ROOT / name) for name in RTL_FILES]
     with open(work / "build.log", "w") as log:
         if subprocess.run(build, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode:
             raise SimulationError(f"the Verilator build failed; see {work / 'build.log'}")

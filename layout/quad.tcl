@@ -529,6 +529,13 @@ proc stack {x y} {
     via2 $x $y
 }
 
+# metal2 from a contact at (x, y) to a metal3 column
+proc to_column {x y column} {
+    via1 $x $y
+    hwire m2 $y $x $column
+    via2 $column $y
+}
+
 # BIAS AND CLOCK COUPLING
 # Left of the converters: the coupling capacitors, the gate bias divider with its decoupling, and
 # the bias diode. Lines ckp, ckn and ibias leave on metal2 towards the latches.
@@ -557,41 +564,24 @@ proc draw_bias {lines vdd_y} {
     via2 $column_ckp [dict get $lines ckp]
     via2 $column_ckp [dict get $lines ckn]
 
-    # coupling resistors
-    lassign [res_at sky130_fd_pr__res_high_po_0p35 1.05 xrckp -92.0 4.0] low high
-    via1 -92.0 $high
-    hwire m2 $high -92.0 $column_ckp
-    via2 $column_ckp $high
-    via1 -92.0 $low
-    hwire m2 $low -92.0 $column_vclk
-    via2 $column_vclk $low
-    set vclk_low $low
-    lassign [res_at sky130_fd_pr__res_high_po_0p35 1.05 xrckn -92.0 -4.0] low high
-    via1 -92.0 $low
-    hwire m2 $low -92.0 $column_ckp
-    via2 $column_ckp $low
-    via1 -92.0 $high
-    hwire m2 $high -92.0 $column_vclk
-    via2 $column_vclk $high
-    set vclk_low $high
+    # coupling resistors, mirrored about the centre line with the outer ends at the clocks
+    foreach name {xrckp xrckn} yc {4.0 -4.0} {
+        lassign [res_at sky130_fd_pr__res_high_po_0p35 1.05 $name -92.0 $yc] low high
+        lassign [expr {$yc > 0 ? [list $high $low] : [list $low $high]}] outer inner
+        to_column -92.0 $outer $column_ckp
+        to_column -92.0 $inner $column_vclk
+        set vclk_low $inner
+    }
 
     # gate bias divider
     lassign [res_at sky130_fd_pr__res_high_po_0p35 6.27 xrtop -90.0 24.0] low high
-    via1 -90.0 $low
-    hwire m2 $low -90.0 $column_vclk
-    via2 $column_vclk $low
-    via1 -90.0 $high
-    hwire m2 $high -90.0 -93.5
-    via2 -93.5 $high
+    to_column -90.0 $low $column_vclk
+    to_column -90.0 $high -93.5
     vwire m3 -93.5 $high $vdd_y
     via2 -93.5 $vdd_y
     lassign [res_at sky130_fd_pr__res_high_po_0p35 9.89 xrbot -88.0 24.0] low high
-    via1 -88.0 $high
-    hwire m2 $high -88.0 $column_vclk
-    via2 $column_vclk $high
-    via1 -88.0 $low
-    hwire m2 $low -88.0 $column_vss
-    via2 $column_vss $low
+    to_column -88.0 $high $column_vclk
+    to_column -88.0 $low $column_vss
     vwire m3 $column_vss 0.0 $low
     stack $column_vss 0.0
 
@@ -615,10 +605,7 @@ proc draw_bias {lines vdd_y} {
     set oy [expr {-12.0 - ($dy1 + $dy2) / 2.0}]
     place [dict get $info cell] xmbias $ox $oy
     lassign [shift [lindex [dict get $info columns] 0] $ox $oy] a b c d
-    set xs [expr {($a + $c) / 2.0}]
-    via1 $xs -12.5
-    hwire m2 -12.5 $xs -93.0
-    via2 -93.0 -12.5
+    to_column [expr {($a + $c) / 2.0}] -12.5 -93.0
     vwire m3 -93.0 -12.5 0.0
     stack -93.0 0.0
     ring -90.0 -11.8 3.0 4.2
@@ -626,10 +613,7 @@ proc draw_bias {lines vdd_y} {
     lassign [shift [lindex [dict get $info top] 0] $ox $oy] e f g h
     rect m1 [expr {$a - 0.03}] [expr {$d - 0.3}] [expr {$c + 0.03}] [expr {$h + 0.03}]
     rect m1 [expr {$e - 0.06}] [expr {$f - 0.03}] [expr {$c + 0.03}] [expr {$h + 0.03}]
-    set xd [expr {($a + $c) / 2.0}]
-    via1 $xd -11.5
-    hwire m2 -11.5 $xd $column_ibias
-    via2 $column_ibias -11.5
+    to_column [expr {($a + $c) / 2.0}] -11.5 $column_ibias
     vwire m3 $column_ibias -11.5 [dict get $lines ibias]
     via2 $column_ibias [dict get $lines ibias]
 

@@ -55,19 +55,11 @@ proc quad_conv::tap_ring {x1 y1 x2 y2} {
 }
 
 # DEVICES
+# Devices are placed by the place procedure of quad.tcl, which sources this file.
+
 # the generator's finger pitch
 proc quad_conv::pitch {l nf} {
     expr {$l > 0.2 ? 0.64 : ($nf == 1 ? 0.44 : 0.48)}
-}
-
-proc quad_conv::place {cell name x y {orientation 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$orientation eq "0"} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    }
-    identify $name
 }
 
 # One MOSFET of the kit's generator, centred at yc, its gate column at xa (side 1 puts the gate
@@ -86,7 +78,7 @@ proc quad_conv::fet {name type w l nf xa yc side sdir {source_end {}} {tie 1} {d
     set ring [expr {$half + ($pmos ? 0.83 : 0.785)}]
     set xc [expr {$xa + $side * $nf * $pitch / 2.0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf viagate 0 grc 0]
-    place $cell $name $xc $yc [expr {$side > 0 ? "0" : "h"}]
+    place $cell $name $xc $yc [expr {$side > 0 ? "" : "h"}]
 
     # source and drain columns
     set edge [expr {$yc + $sdir * $half}]
@@ -465,7 +457,7 @@ proc quad_conv::capacitors {xm cc gates tracks} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8 l 8]
     foreach name {cin_n cin_p} side {-1 1} gate $gates track $tracks {
         set xc [expr {$xm + $side * 5.4}]
-        place $cell $name $xc $cc [expr {$side > 0 ? "h" : "0"}]
+        place $cell $name $xc $cc [expr {$side > 0 ? "h" : ""}]
         lassign $gate xg yg
         rect m3 [expr {$xg - 0.3}] [expr {$cc + 4.1}] [expr {$xg + 0.3}] [expr {$yg + 0.3}]
         contact via2 $xg $yg

@@ -93,9 +93,10 @@ def build(work):
     sources = [str(ROOT / "tb" / "logic_tb.sv"), str(ROOT / "tb" / "mon_model.sv"),
                str(ROOT / "model" / "pll_model.sv")] + [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
     # The loop model wakes every 5 ps, so the bench's speed rests on the C++ optimisation.
-    command = ["verilator", "--binary", "--timing", "-O3", "--x-assign", "fast", "--x-initial", "fast",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
-               "--top-module", "logic_tb", "-Mdir", str(work / "obj"), "-o", "logic_tb"] + sources
+    command = ["verilator", "--binary", "--timing", f"-I{ROOT / 'tb'}", "-O3", "--x-assign", "fast",
+               "--x-initial", "fast", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-MAKEFLAGS",
+               "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O1", "--top-module", "logic_tb", "-Mdir", str(work / "obj"),
+               "-o", "logic_tb"] + sources
     if run(command, work, work / "build.log") != 0:
         raise CaseError(f"the Verilator build failed, see {work / 'build.log'}")
     reset = ["iverilog", "-g2012", "-o", str(work / "reset_tb.vvp"), str(ROOT / "tb" / "reset_tb.sv")] + \

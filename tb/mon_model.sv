@@ -3,21 +3,7 @@
 /* verilator lint_off ZERODLY */
 
 module mon_model (
-  input  logic        en,
-  input  logic        arm,
-  input  logic        rst,
-  input  logic        chop,
-  input  logic        pol,
-  input  logic        bypass,
-  input  logic [1:0]  sel,
-  input  logic [6:0]  code,
-  input  logic [23:0] skew,
-  input  logic [23:0] duty,
-  output logic [6:0]  count,
-  output logic        over,
-  output logic        done,
-  output logic        slow_div,
-  output logic        fast_div
+`include "mon_ports.svh"
 );
 
   localparam real PERIOD = 400.0;      // 2.5 GHz phases, ps
