@@ -28,9 +28,17 @@ test: unit signoff
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 
+# DATASHEET
+# doc/datasheet.md and its plots from one whole run of both configurations, by default this tree's.
+# RUN=/path/build/signoff takes a clean clone's CI run, with the GDS beside it in /path/build/layout.
+# The datasheet goes first because it checks the run, so a broken run leaves the plots as they were.
+RUN ?= build/signoff
+
 datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2
-	@exit 1
+	$(PYTHON) tools/datasheet.py $(RUN)
+	$(PYTHON) doc/plots/make_plots.py $(RUN)/proquad
+	$(PYTHON) doc/plots/phase_noise.py $(RUN)/proquad/spec/model/tt/budget_phase_noise.csv
+	"$${PYTHON_EXE:?needs the Python with klayout}" doc/plots/layout.py --gds $(RUN)/../layout/quad.gds
 
 # QUAD LAYOUT
 # The quad drawn by its Magic script, then DRC, LVS and extraction by signoff. Benches simulate signoff's
@@ -45,6 +53,15 @@ build/extracted/quad.merged.spice: build/layout/quad.gds spice/quad.sp layout/me
 layout: build/extracted/quad.merged.spice
 	signoff run signoff/quad.toml --only drc,lvs,pex
 
+# WHOLE IP ON TRANSISTORS
+# The closed loop on transistors at typical, from a phase step at the preset until 20 reference cycles in a row
+# are inside the settling run's phase bound. It takes hours, so it stays out of CI, and its figures are also left
+# in build/whole_ip/figures.txt.
+.PHONY: whole-ip
+
+whole-ip: build/extracted/quad.merged.spice
+	$(PYTHON) benches/whole_ip.py
+
 # LOGIC
 .PHONY: logic logic-synth
 
@@ -54,6 +71,13 @@ logic:
 logic-synth:
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -l build/logic/synth.log -p "read_slang rtl/fb_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/seq.sv rtl/spacing_cal.sv rtl/regs.sv rtl/proquad_ctl.sv --top proquad_ctl; synth -top proquad_ctl; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
+
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic, routed and timed at the slow and fast corners, in build/flow.
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # LOOP MODEL
 # signoff sim holds the jitter rows, which the specification sets at tt alone, at any corner it is given, so
@@ -82,3 +106,19 @@ bench: build/extracted/quad.merged.spice
 	status=$$?; cat build/make-bench-quad-$(CORNER).log; \
 	missed=$$(grep -c "^row .*\(missed\|not measured\)" build/make-bench-quad-$(CORNER).log); \
 	test $$status -eq 0 -a "$$missed" -eq 0 || { echo "make bench: the quad bench failed at $(CORNER)" >&2; exit 1; }
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI.
+# Every bench runs, and then a bench that failed or a row missed or not measured fails the target.
+CROSSINGS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low
+CROSSING_BENCHES := pfd cp pfdcp divider quadconv pairing monitor power vco
+.PHONY: crossings
+
+crossings: build/extracted/quad.merged.spice
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim -j 2 crossings/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.log; \
+	  ! grep -q "^row .*\(missed\|not measured\)" build/crossings/$$bench.log || status=1; \
+	done; exit $$status

@@ -22,8 +22,7 @@ WINDOW_LOW = 0.40         # vctrl window, low end; the high end is vdd - 0.45
 PHASES = ["i", "q", "ib", "qb"]
 BANDS = 16
 TRIM_MID = [0, 0, 0, 0, 0, 1]  # code 32, LSB first
-CHAIN_HOLD = 12e-9        # oscillator start-up, with the buffer's and varactors' bias still moving
-TABLE_HOLD = 8e-9         # start-up before a band table's reading, some 2 MHz above the reading after CHAIN_HOLD
+TABLE_HOLD = 8e-9         # oscillator start-up before a reading, with the buffer's and varactors' bias still moving
 BAND_HOLD = 2e-9          # the second band of a pair, after bit 0 turns on
 READ = 1.5e-9             # frequency read at the end of every hold
 LONG_HOLD = 30e-9         # held run that shows the readings have settled
@@ -176,7 +175,7 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
             found[(band, level)] = frequency
         return found
 
-    def oscillator_frequencies(self, name, points, probes=(), hold=CHAIN_HOLD):
+    def oscillator_frequencies(self, name, points, probes=(), hold=TABLE_HOLD):
         """Frequency at each (band, vctrl) point. The points at one vctrl run as pairs of bands, each pair one
         transient: hold for the first band, then BAND_HOLD for the second, read over the last READ of each."""
         cases, slots = [], []
@@ -285,10 +284,14 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
         self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
-    def fit_oscillator(self, band, levels=None, hold=CHAIN_HOLD):
+    def fit_oscillator(self, band, levels=None, hold=TABLE_HOLD):
         """f = f0 + kv1 (v - vmid) + kv2 (v - vmid)^2 through three held levels on the band (by default near both
         ends of the window and at the preset), or a line (kv2 = 0) through two; the dividers' delay and the first
-        fb edge are read in the same runs."""
+        fb edge are read in the same runs.
+
+        At the default hold the readings at tt and ff ran 0.4 to 1.8 MHz above those after 12 ns, with the gain
+        within 0.3 % of theirs, and the dividers' delay, walked back from the first fb edge, 2 to 3 ps short of the
+        second edge's."""
         low, high = self.window
         mid = self.vdd / 2
         levels = [low + 0.05, mid, high - 0.05] if levels is None else list(levels)
@@ -333,7 +336,9 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
 
 
 def settle(corner):
-    loop = Loop(corner)
+    # The curve is read at 50 points a cycle, about 0.1 % slow. That moves the lock point some 60 mV and leaves
+    # the gain there, which sets the loop's dynamics, within 0.3 %.
+    loop = Loop(corner, largest=2 * OSC_STEP)
     vdd = corner.vdd
     band = loop.band_search()
     fit = loop.fit_oscillator(band)
@@ -369,7 +374,8 @@ cslip phase_slip 0 5f
 * the pfd starts idle, with neither pump switch on
 .ic v(vctrl)={vdd / 2} v(xlf.nz)={vdd / 2} v(xosc.dev)=0 v(xpfd.up_bar)={vdd} v(xpfd.dn_bar)={vdd}
 """
-    # 200 points a reference cycle, for the phase error's sub-ps timing
+    # 200 points a reference cycle, for the phase error's sub-ps timing. At 100 the run at tt ended 23.2 ps from
+    # the reference against 4.9 ps, so the step must not grow.
     stop = 3e-6
     waves = corner.run("settle", body, ["v(ref)", "v(fb)", "v(vctrl)", "v(xosc.dev)"], (1e-12, stop, TREF / 200),
                        includes=[ROOT / "benches/behavioural/osc_div.sp"])
@@ -430,14 +436,15 @@ IN_PLACE_PPM = 20        # in lock: the oscillator within this of 5.0 GHz in pla
 DECIDE_PPM = 19.5        # the run's own test before it moves the reference, kept inside IN_PLACE_PPM
 KVCO_NOMINAL = 90e6      # only to place the fit's levels
 LEAD = 60e-12            # the reference placed this far ahead of the settled feedback edges
+TEN_MARGIN = 0.1         # of a reference period after the tenth edge, for its fb edge and the last count gate
 READ_SPAN = (RATIO + 1.5) / FTARGET  # the in-place reading starts this long before the stop
-TOP_PPM = 12             # pll_top's own reading, kept inside DECIDE_PPM for the whole IP, which reads up to 6 ppm apart
-# Every Newton step on vctrl takes this share of the fit's gain. The loop, closed through the in-place settling,
-# pulls a reading that starts 100 to 200 ppm off part of the way back, so a secant from there takes too small a
-# slope and overshoots, while near 5.0 GHz the in-place slope is about the fit's.
-NEWTON_SLOPE = 0.8
-TOP_ATTEMPTS = 10
-IP_ATTEMPTS = 3
+TOP_PPM = 12             # pll_top's reading that needs no step, since the whole IP reads up to 6 ppm apart
+# Every Newton step on vctrl takes at least this share of the fit's gain. The loop, closed through the in-place
+# settling, pulls a reading that starts 80 to 430 ppm off part of the way back, so the slope of the first step from
+# pll_top's reading was 0.53 to 0.96 of the fit's gain in runs at tt, ss and ff. A steeper secant takes over.
+NEWTON_SLOPE = 0.7
+TOP_ATTEMPTS = 3         # pll_top reruns for a first fb edge away from the placed reference
+IP_ATTEMPTS = 6
 PLACE_TOLERANCE = 100e-12   # first fb edge from the placed reference; a divider cycle is 800 ps
 IP = "xip.xpll."
 TOP = "xpll."
@@ -543,38 +550,57 @@ def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
 
     With the reference held, the first fb edge would leave dn on and the pump would pull vctrl down, so the
     reference runs through the settling too, level with the feedback from ref_first, the first fb edge that the
-    fit's runs or an earlier attempt saw."""
+    fit's runs or an earlier attempt saw. A first fb edge more than PLACE_TOLERANCE away from it ends the run at
+    that edge, because the pump then runs hard and the reading would say nothing of vctrl."""
     fb = f"v({prefix}fb)"
-    lines = [f"let settled = {ref_first + (SETTLE_CYCLES + 0.75) * TREF:.6e}", "stop when time > $&settled",
-             f"tran {OSC_STEP:.3e} {200 * TREF:.4e} 0 {2 * OSC_STEP:.3e}"]
+    half = f"{vdd / 2:.4f}"
+    lines = [f"let early = {ref_first - PLACE_TOLERANCE:.6e}", f"let late = {ref_first + PLACE_TOLERANCE:.6e}",
+             f"let settled = {ref_first + (SETTLE_CYCLES + 0.75) * TREF:.6e}",
+             f"stop when {fb} > {half}", "stop when time > $&late",
+             f"tran {OSC_STEP:.3e} {200 * TREF:.4e} 0 {2 * OSC_STEP:.3e}",
+             "delete all", "let now = time[length(time) - 1]", "let placed = 0",
+             "if now < late", "  if now > early", "    let placed = 1", "  end",
+             "else", f"  stop when {fb} > {half}", "  stop when time > $&settled", "  resume", "  delete all", "end"]
     lines += [
-        "delete all",
-        f"let tank = v({prefix}outp) - v({prefix}outn)",
-        "let now = time[length(time) - 1]",
-        f"meas tran fb_last when {fb}={vdd / 2:.4f} rise=last",
-        f"let from = now - {READ_SPAN:.6e}",
-        "meas tran osc_a when tank=0 rise=1 td=$&from",
-        f"meas tran osc_b when tank=0 rise={RATIO + 1} td=$&from",
-        f"let fosc = {RATIO} / (osc_b - osc_a)",
-        f"let ppm = (fosc / {FTARGET:.6e} - 1) * 1e6",
-        "print ppm",
+        "if placed > 0",
+        "  stop when time > $&settled",
+        "  resume",
+        "  delete all",
+        f"  let tank = v({prefix}outp) - v({prefix}outn)",
+        "  let now = time[length(time) - 1]",
+        f"  meas tran fb_last when {fb}={half} rise=last",
+        f"  let from = now - {READ_SPAN:.6e}",
+        "  meas tran osc_a when tank=0 rise=1 td=$&from",
+        f"  meas tran osc_b when tank=0 rise={RATIO + 1} td=$&from",
+        f"  let fosc = {RATIO} / (osc_b - osc_a)",
+        f"  let ppm = (fosc / {FTARGET:.6e} - 1) * 1e6",
+        "  print ppm",
     ]
     if go_on:
         lines += [
-            f"if abs(ppm) < {DECIDE_PPM}",
-            f"  let next = fb_last + {RATIO} / fosc",
-            f"  if next - {LEAD:.4e} < now + 0.5n",
-            f"    let next = next + {RATIO} / fosc",
+            f"  if abs(ppm) < {DECIDE_PPM}",
+            f"    let next = fb_last + {RATIO} / fosc",
+            f"    if next - {LEAD:.4e} < now + 0.5n",
+            f"      let next = next + {RATIO} / fosc",
+            "    end",
+            f"    let moved = next - {LEAD:.4e}",
+            "    alter vrefdelay dc = $&moved",
+            f"    let last = moved + {(10 + TEN_MARGIN) * TREF:.6e}",
+            "    stop when time > $&last",
+            "    resume",
             "  end",
-            f"  let moved = next - {LEAD:.4e}",
-            "  alter vrefdelay dc = $&moved",
-            f"  let last = moved + {10.4 * TREF:.6e}",
-            "  stop when time > $&last",
-            "  resume",
-            "end",
         ]
-    lines.append(f"wrdata {output} {' '.join(probes(prefix))}")
+    lines += ["end", f"wrdata {output} {' '.join(probes(prefix))}"]
     return lines
+
+
+def first_feedback(waves, vdd, prefix=IP):
+    """The first fb rise of an in-place run, which must be within PLACE_TOLERANCE of the placed reference for
+    the run to have read anything."""
+    fb = waveform.crossings(waves["time"], waves[f"v({prefix}fb)"], vdd / 2, "rise")
+    if len(fb) == 0:
+        raise SimulationError("the in-place run stopped before its first feedback edge")
+    return fb[0]
 
 
 def in_place_reading(waves, vdd, prefix=IP):
@@ -613,43 +639,46 @@ def ten(corner):
     includes = [ROOT / "spice/pll_top.sp", ROOT / "spice/proquad.sp"]
 
     # IN PLACE, PLL_TOP ALONE
-    # Newton steps on vctrl's initial condition run on pll_top with the monitor's taps, at about half the whole
-    # IP's cost, until it reads within TOP_PPM after SETTLE_CYCLES reference cycles.
-    last = None
+    # One reading of pll_top with the monitor's taps, at 0.55 to 0.8 of the whole IP's cost, gives the in-place
+    # offset from the fit's vctrl and the first Newton step.
     for attempt in range(TOP_ATTEMPTS):
         output = f"top_{attempt}.txt"
         waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
                                  in_place_control(vdd, ref_first, output, TOP, go_on=False), output, [includes[0]])
-        placed = ref_first
-        error_ppm, ref_first, _ = in_place_reading(waves, vdd, TOP)
-        corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
-                    f"reads {error_ppm:+.1f} ppm")
-        if abs(ref_first - placed) > PLACE_TOLERANCE:
-            # The dividers started a divider cycle away from the reference, so the pump ran hard and the reading
-            # says nothing of vctrl. The same vctrl is run again with the reference on that first edge.
-            continue
-        if abs(error_ppm) < TOP_PPM:
+        placed, ref_first = ref_first, first_feedback(waves, vdd, TOP)
+        if abs(ref_first - placed) <= PLACE_TOLERANCE:
             break
-        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
+        # the same vctrl again, with the reference on the first edge that this run saw
+        corner.note(f"pll_top in place, attempt {attempt}: first fb edge {ref_first * 1e9:.4f} ns, "
+                    f"{(ref_first - placed) * 1e12:+.0f} ps from the placed reference")
     else:
-        raise SimulationError(f"pll_top did not read within {TOP_PPM} ppm of 5.0 GHz in place in {TOP_ATTEMPTS} attempts")
+        raise SimulationError(f"pll_top's first fb edge missed the placed reference in {TOP_ATTEMPTS} attempts")
+    error_ppm, _, _ = in_place_reading(waves, vdd, TOP)
+    corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
+                f"reads {error_ppm:+.1f} ppm")
     top_attempts = attempt + 1
+    last = None
+    if abs(error_ppm) >= TOP_PPM:
+        vctrl, last = newton_step(vctrl, error_ppm, gain), (vctrl, error_ppm)
 
     # IN PLACE, WHOLE IP
-    # The whole IP from pll_top's vctrl must read within DECIDE_PPM itself, and that run goes on into the ten
-    # cycles with the reference moved. A miss takes one more Newton step here.
+    # The whole IP must read within DECIDE_PPM itself, and that run goes on into the ten cycles with the
+    # reference moved. A miss takes the next Newton step here, and costs a quarter of a run that goes on.
     for attempt in range(IP_ATTEMPTS):
         output = f"ten_{attempt}.txt"
         waves, _ = corner.script(f"ten_{attempt}", ip_deck(loop, band, vctrl, ref_first),
                                  in_place_control(vdd, ref_first, output), output, includes)
-        error_ppm, fb_first, moved = in_place_reading(waves, vdd)
-        corner.note(f"in place, attempt {attempt}: vctrl {vctrl:.5f} V, reference from {ref_first * 1e9:.4f} ns, "
-                    f"first fb edge {fb_first * 1e9:.4f} ns, reads {error_ppm:+.1f} ppm")
+        placed, ref_first = ref_first, first_feedback(waves, vdd)
+        if abs(ref_first - placed) > PLACE_TOLERANCE:
+            corner.note(f"in place, attempt {attempt}: first fb edge {ref_first * 1e9:.4f} ns, "
+                        f"{(ref_first - placed) * 1e12:+.0f} ps from the placed reference")
+            continue
+        error_ppm, _, moved = in_place_reading(waves, vdd)
+        corner.note(f"in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
+                    f"reads {error_ppm:+.1f} ppm")
         if moved:
             break
-        if abs(fb_first - ref_first) <= PLACE_TOLERANCE:
-            vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
-        ref_first = fb_first
+        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
     else:
         raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
     if abs(error_ppm) > IN_PLACE_PPM:

@@ -388,10 +388,11 @@ def conversions(bench, figures):
     probe_cases = [("idle", idle_params, 2.1e-9, [], idle_probes),
                    ("idle_held", idle_params | held, 2.1e-9, [], ["i(v_vdd)"])]
     probe_codes = [(coarse, code) for coarse in (0, 1) for code in (8, 56)]
+    delayed = f"v(start_late) > {0.9 * bench.vdd:.4g} when v(stop_late) > {0.9 * bench.vdd:.4g}"
     for kind in ("rr", "rf"):
         for coarse, code in probe_codes:
             probe_cases.append((f"probe_{kind}_{coarse}_{code}", bench.params(kind, 0, 0, code, 1, coarse=coarse, **known),
-                                ARM_AT + WINDOW, [], ["v(start)", "v(stop)", "v(start_late)", "v(stop_late)"]))
+                                ARM_AT + WINDOW, [delayed], ["v(start)", "v(stop)", "v(start_late)", "v(stop_late)"]))
     results = bench.session("probes", probe_cases)
 
     idle = results["idle"]

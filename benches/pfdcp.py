@@ -31,7 +31,7 @@ SKEWS = [-45e-12, -15e-12, 15e-12, 45e-12]
 HOLD = 2
 SEARCH = [0.0] + [skew for skew in SKEWS for _ in range(HOLD)]
 COUNTED = [1 + HOLD * k + HOLD - 1 for k in range(len(SKEWS))]
-SPUR_CYCLES = 4           # the last two are measured
+SPUR_CYCLES = 3           # one to settle, then the two measured
 
 
 # MEASUREMENTS

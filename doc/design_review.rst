@@ -130,8 +130,7 @@ A second reading of the plan and the specification, again by reading alone, adde
        -40 C) read 5.0002, 5.0108 and 5.0152 GHz at -40, 27 and 125 C. The drift is +15 MHz, the other way from
        the case, and the loop would need vctrl 0.165 V lower, 90 mV above the window's edge. A lock point further
        from the preset, up to half a band step, would leave almost nothing, so the case stays open.
-     - not built yet: a committed bench that holds one band from -40 to 125 C after a cold lock (listed as
-       pending)
+     - ``warm`` bench rows warm_drift_margin and warm_search_margin at every corner (M2, M3)
    * - Q5
      - Calibration decides on single conversions, and the spacing budget has no monitor noise term.
      - serious
@@ -573,6 +572,106 @@ faults of the monitor's own rows (early over-range, the detector's wrap).
      - A step takes the slope of the last two readings where that is steeper than 0.8 of the fit's gain (loop10
        failure note).
      - unit tests of the step; ``loop10`` at ff in CI
+
+Margins, flow, crossings and the whole IP
+-----------------------------------------
+
+The oscillator was given the reach and the temperature tracking that N1 and Q4 ask for, the logic went through
+the stock OpenROAD flow, every block's shortest bench was run at the crossings of the specification's ranges
+(crossings note, ``make crossings``), and the whole IP ran once on transistors from a phase step at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - M1
+     - The bands reached 5.096 GHz at ss and 4.900 GHz at ff, 1 % beyond the specification's 4.95 to 5.05 GHz,
+       with no varactor well or MIM bottom plate in the schematic and no room for the coil's spread beyond
+       lcoil_scale. The ss overlap was 0.294.
+     - serious
+     - Every MIM's bottom plate loads its own node (metal3 to substrate, the kit's extraction figures), the fixed
+       MIM is two halves with crossed plates, and the varactors' shared n-well loads vctrl with 47 fF. The bank is
+       22 % and the varactors 26 % larger, and the fixed MIM is 520 fF.
+     - ``vco`` rows band_margin_low, band_margin_high and band_overlap_margin: 4.539 to 5.489, 4.243 to 5.169 and
+       4.829 to 5.853 GHz, overlap 0.390, 0.330 and 0.414, gain 105, 122 and 94 MHz/V at tt, ss and ff; ``model``
+       2.35, 2.61 and 2.19 MHz with 63.2, 60.4 and 63.8 degrees, while designing
+   * - M2
+     - A band locked at -40 C drifted +15.7, +10.0 and +42.9 MHz at a fixed vctrl as it warmed to 125 C at tt, ss
+       and ff. With 5.0 GHz half a band spacing from the cold preset frequency, ff ended 190 mV outside the vctrl
+       window (N1, Q4).
+     - serious
+     - The varactor ladder's lower half is p-well resistor in deep n-well (tc1 3.5e-3/K) and its upper half
+       xhigh poly, so the taps rise 0.15, 0.25 and 0.11 V from -40 to 125 C at tt. Each deep n-well sits at the
+       top of its own p-well, because tied to vdd the kit's model failed every homotopy of the operating point
+       (vco warm-drift note).
+     - ``warm`` row warm_drift_margin: 181, 78 and 162 mV at tt, ss and ff, drift +2.3, -6.8 and +14.6 MHz, while
+       designing
+   * - M3
+     - The band search decides its last step on single 256-cycle counts, each up to one count (19.5 MHz) off, so
+       the band it keeps can sit up to 19.5 MHz further from 5.0 GHz than half a band spacing. With that added,
+       the warmed lock point leaves 5.1, -81.9 and -32.9 mV at tt, ss and ff.
+     - serious
+     - None yet. A 2048-cycle neighbour window would bring ss to about 58 mV at about 11.5 us more cold start; the
+       search needs a finer count for its neighbour decision.
+     - ``warm`` row warm_search_margin (listed as unmet)
+   * - F1
+     - The flow's full-adder mapping left the calibration arithmetic 2.9 ns short of the 12.8 ns ctl_clk period at
+       the slow corner after clock-tree synthesis.
+     - serious
+     - The adders are left to synthesis (ADDER_MAP_FILE cleared) (flow adder note).
+     - ``flow`` row slack_slow
+   * - F2
+     - With both corners loaded in one session, ctl_clk's latency mixes them, so hold repair padded the
+       ``slip_pair`` crossing and broke setup by 1.05 ns at the slow corner.
+     - serious
+     - A multicycle hold from the two ``slip_pair`` registers, true by the RTL because they load only on the
+       reference edge where ctl_clk falls, and slack taken in one session a corner (flow hold note).
+     - ``flow`` rows slack_slow and slack_fast
+   * - F3
+     - The asynchronous inputs had a max-delay bound but no arrival, so OpenSTA left them unconstrained.
+     - minor
+     - A zero input delay on ref_clk with a ``-ignore_clock_latency`` bound and no hold check.
+     - ``flow`` bench, ``check_setup`` in its slack logs
+   * - C1
+     - The quad's latch pair does not divide with ss devices, passives low, 1.71 V and 125 C (``ical`` and
+       ``icalb`` within 5 mV), and with ff devices at 1.71 V and 125 C it divides at 5.0 GHz but not at 5.28 GHz,
+       so the whole IP gives no phase there.
+     - serious
+     - None yet.
+     - ``make crossings``, ``quadconv`` and ``power`` (listed)
+   * - C2
+     - The Q converter stops toggling at duty code 63 with ss devices at -40 C, and the duty margin at code 32 is
+       -0.041 with ff devices at 1.71 V and 125 C.
+     - serious
+     - None yet.
+     - ``make crossings``, ``quadconv`` (listed)
+   * - C3
+     - div2 runs free at about 4.4 GHz with its input held at the common mode with ff devices at 1.71 V and 125 C,
+       so a stopped oscillator would still show fb toggling. A weaker hold pair stops the free run but loses
+       division on the 0.35 V clock at the same crossing.
+     - minor
+     - None yet.
+     - ``make crossings``, ``divider`` (listed)
+   * - C4
+     - mon_tap gives no stop edge on any rise-to-fall reading with ss devices at -40 C (66 of 128 mispaired), and
+       the idle monitor draws 29.2 uA of leakage with ff devices at 1.71 V and 125 C.
+     - serious
+     - None yet.
+     - ``make crossings``, ``pairing`` and ``monitor`` (listed)
+   * - W1
+     - The settling and ten-cycle runs stand in for one transistor run from a phase step to lock, which had not
+       been run.
+     - minor
+     - ``make whole-ip`` runs the whole IP on transistors at tt from the preset with a 0.25 ns step, at 100 points
+       a cycle, and stops at the first check where the last 20 reference cycles are inside 30 ps, because the
+       whole 3 us would take about 6.5 CPU hours. It reached 30 ps at 704 ns and read 29.3 ps over its last 20
+       cycles at 0.833 us, with the oscillator still 112.5 ppm off, and tracked the settling run within 12 ps.
+     - ``make whole-ip``, run once at tt (7341 CPU s)
 
 Plan changes
 ------------

@@ -340,9 +340,28 @@ def test_in_place_reading_of_pll_top_does_not_read_the_whole_ip():
 def test_pll_top_run_stops_after_its_reading():
     alone = "\n".join(loop.in_place_control(1.8, 5e-9, "top.txt", loop.TOP, go_on=False))
     whole = "\n".join(loop.in_place_control(1.8, 5e-9, "ten.txt"))
-    assert "resume" not in alone and "alter" not in alone
+    assert "alter" not in alone and "moved" not in alone
     assert "v(xpll.fb)" in alone and "xip." not in alone
-    assert "resume" in whole and "v(xip.xpll.fb)" in whole
+    assert "alter vrefdelay" in whole and "v(xip.xpll.fb)" in whole
+
+
+def test_in_place_run_ends_at_a_misplaced_first_edge():
+    lines = [line.strip() for line in loop.in_place_control(1.8, 5e-9, "ten.txt")]
+    assert "let early = 4.900000e-09" in lines and "let late = 5.100000e-09" in lines
+    # the first stop is the first fb edge or the late bound, and the reading runs only where the edge was placed
+    assert lines.index("stop when v(xip.xpll.fb) > 0.9000") < lines.index("let placed = 1") < lines.index("if placed > 0")
+
+
+def test_first_feedback_of_a_known_edge():
+    assert loop.first_feedback(in_place_waves(3.0), 1.8) == pytest.approx(4.405e-9, abs=1e-13)
+    assert loop.first_feedback(in_place_waves(3.0, prefix=loop.TOP), 1.8, loop.TOP) == pytest.approx(4.405e-9, abs=1e-13)
+
+
+def test_first_feedback_without_an_edge_fails():
+    waves = in_place_waves(3.0)
+    waves["v(xip.xpll.fb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.SimulationError):
+        loop.first_feedback(waves, 1.8)
 
 
 # LOCK POINT
@@ -368,20 +387,20 @@ GAIN = 100e6
 
 
 def test_newton_step_of_a_known_reading():
-    # 80 ppm of 5 GHz is 400 kHz, 5 mV on 80 MHz/V
-    assert loop.newton_step(1.000, 80.0, GAIN) == pytest.approx(0.995)
+    # 70 ppm of 5 GHz is 350 kHz, 5 mV on 0.7 of 100 MHz/V
+    assert loop.newton_step(1.000, 70.0, GAIN) == pytest.approx(0.995)
 
 
 def test_newton_step_takes_a_steeper_measured_slope():
-    # the last step moved vctrl 5 mV and the reading 400 ppm, five times 0.8 of the fit's gain
+    # the last step moved vctrl 5 mV and the reading 400 ppm, nearly six times 0.7 of the fit's gain
     step = loop.newton_step(1.005, 320.0, GAIN, last=(1.000, -80.0))
     assert step == pytest.approx(1.005 - 320.0 / 400.0 * 0.005)
-    # a shallower measured slope leaves 0.8 of the fit's gain, 64 kHz a mV
-    assert loop.newton_step(1.005, -60.0, GAIN, last=(1.000, -80.0)) == pytest.approx(1.005 + 60.0 * 5e3 / 8e7)
+    # a shallower measured slope leaves 0.7 of the fit's gain, 70 kHz a mV
+    assert loop.newton_step(1.005, -60.0, GAIN, last=(1.000, -80.0)) == pytest.approx(1.005 + 60.0 * 5e3 / 7e7)
 
 
 def test_newton_step_moves_against_the_reading():
-    assert loop.newton_step(1.000, -40.0, GAIN) == pytest.approx(1.0025)
+    assert loop.newton_step(1.000, -35.0, GAIN) == pytest.approx(1.0025)
     assert loop.newton_step(1.000, 0.0, GAIN) == 1.000
 
 

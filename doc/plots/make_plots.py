@@ -14,12 +14,13 @@ sys.path.insert(0, str(ROOT))
 from measure import waveform  # noqa: E402
 
 OUT = ROOT / "doc/plots"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/proquad"
 
 
 def run_folder(bench):
-    folder = ROOT / f"build/signoff/proquad/spec/{bench}/tt"
+    folder = RUN / f"spec/{bench}/tt"
     if not folder.is_dir():
-        raise SystemExit(f"no tt run of bench {bench} in build/signoff/proquad: run make signoff first")
+        raise SystemExit(f"no tt run of bench {bench} in {RUN}: run make signoff first")
     return folder
 
 

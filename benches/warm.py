@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from loop import BANDS, FTARGET, OSC_STEP, TABLE_HOLD, Loop  # noqa: E402
+from measure import waveform  # noqa: E402
+from measure.spice import Corner, SimulationError, alters  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+
+COLD, ROOM, HOT = -40.0, 27.0, 125.0
+COUNT = FTARGET / 256     # one count of the band search's 256-cycle window
+
+
+class ColdSearch(Loop):
+    """The IP's oscillator chain with the logic's band search run at -40 C."""
+
+    def search_control(self, level):
+        control, slots = super().search_control(level)
+        return [f"option temp={COLD:g}"] + control, slots
+
+    def band_table(self, level=None):
+        """Every band, cold, for a search that needs a band it did not run."""
+        level = self.vdd / 2 if level is None else level
+        return held_frequencies(self, "table", [(band, COLD, level) for band in range(BANDS)])
+
+
+def held_frequencies(loop, name, runs, hold=TABLE_HOLD):
+    """Frequency at each (band, temperature, vctrl), each its own transient in one ngspice run."""
+    control, slots = [], []
+    for number, (band, temperature, level) in enumerate(runs):
+        case, slot = loop.chain_case([band], level, hold)
+        stop = slot[-1][2] + 1.3e-12
+        control += [f"option temp={temperature:g}", *alters(case),
+                    f"tran {OSC_STEP:.6g} {stop:.6g} 0 {loop.largest:.6g}",
+                    f"wrdata {name}_{number}.txt v(outp) v(outn)", "destroy all"]
+        slots.append(slot)
+        (loop.corner.folder / f"{name}_{number}.txt").unlink(missing_ok=True)
+    loop.corner.script(name, loop.chain_deck(), control)
+    found = []
+    for number, (slot, (_, temperature, _)) in enumerate(zip(slots, runs)):
+        try:
+            waves = waveform.read_wrdata(loop.corner.folder / f"{name}_{number}.txt")
+        except MeasureError as error:
+            raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None
+        (reading,) = loop.read_slot(f"{name} at {temperature:g} C", slot, waves).values()
+        found.append(reading)
+    return found
+
+
+def lock_level(levels, frequencies, target):
+    """vctrl at which a band runs at target, on the parabola through its readings, nearest the middle reading."""
+    levels, frequencies = np.asarray(levels, dtype=float), np.asarray(frequencies, dtype=float)
+    if levels.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("a band's curve needs three finite readings")
+    if not (np.all(np.diff(frequencies) > 0) or np.all(np.diff(frequencies) < 0)):
+        raise MeasureError("the band's frequency is not monotonic in vctrl")
+    middle = levels[1]
+    a, b, c = np.polyfit(levels - middle, frequencies, 2)
+    roots = np.roots([a, b, c - target]) if abs(a) > 0 else np.array([(target - c) / b])
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    if len(real) == 0:
+        raise MeasureError(f"the band does not reach {target / 1e9:.4f} GHz on its curve")
+    return float(real[np.argmin(np.abs(real))] + middle)
+
+
+def margin_of(curves, preset, window, spacing_up, spacing_down, extra=0.0):
+    """Worst distance to the vctrl window over the lock points that the search can leave and the held temperatures.
+
+    The search keeps the band whose count at the preset is nearest 5.0 GHz, so on the kept band 5.0 GHz can lie up
+    to half the spacing to the faster neighbour above the band's cold preset frequency, or half the spacing to the
+    slower one below it, whatever the corner puts it at (extra widens both, e.g. by the window's count). Both ends
+    are locked cold and then held at every temperature. Returns the margin in volts and the lock levels."""
+    if COLD not in curves:
+        raise MeasureError("the curves hold no cold reading")
+    if spacing_up <= 0 or spacing_down <= 0:
+        raise MeasureError("band spacings must be positive")
+    low, high = window
+    cold_levels, cold_frequencies = curves[COLD]
+    at_preset = float(np.polyval(np.polyfit(np.asarray(cold_levels) - cold_levels[1], cold_frequencies, 2),
+                                 preset - cold_levels[1]))
+    targets = [at_preset + spacing_up / 2 + extra, at_preset - spacing_down / 2 - extra]
+    locks = {temperature: [lock_level(levels, frequencies, target) for target in targets]
+             for temperature, (levels, frequencies) in curves.items()}
+    margin = min(min(level - low, high - level) for levels in locks.values() for level in levels)
+    return margin, locks
+
+
+def main():
+    corner = Corner()
+    loop = ColdSearch(corner, largest=2 * OSC_STEP)  # 50 points a cycle
+    preset = corner.vdd / 2
+    low, high = loop.window
+
+    # BAND AT -40 C
+    band = loop.band_search()
+    table = dict(loop.table)
+    missing = [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour < BANDS and neighbour not in table]
+    for neighbour in missing:
+        (table[neighbour],) = held_frequencies(loop, f"neighbour_{neighbour}", [(neighbour, COLD, preset)])
+    # The fastest or slowest band has one neighbour, whose spacing stands for the missing side.
+    up = table[band - 1] - table[band] if band > 0 else table[band] - table[band + 1]
+    down = table[band] - table[band + 1] if band < BANDS - 1 else up
+
+    # HELD BAND AT -40, 27 AND 125 C
+    levels = [low + 0.05, preset, high - 0.05]
+    runs = [(band, temperature, level) for temperature in (COLD, ROOM, HOT) for level in levels]
+    readings = held_frequencies(loop, "held", runs)
+    curves = {temperature: (levels, readings[3 * k:3 * k + 3]) for k, temperature in enumerate((COLD, ROOM, HOT))}
+
+    # The worst lock point takes half a band spacing either side of the cold preset frequency. The search decides
+    # on counts that can each be one off, which a second figure adds.
+    margin, locks = margin_of(curves, preset, loop.window, up, down)
+    counted, _ = margin_of(curves, preset, loop.window, up, down, COUNT)
+    cold_lock = lock_level(levels, curves[COLD][1], FTARGET)
+    hot_lock = lock_level(levels, curves[HOT][1], FTARGET)
+    drift = np.polyval(np.polyfit(levels, curves[HOT][1], 2), cold_lock) - FTARGET
+    for temperature, (first, second) in locks.items():
+        corner.note(f"band {band} at {temperature:g} C: lock at {first:.3f} V (upper end), {second:.3f} V (lower end)")
+
+    figures = {
+        "margin_mv": margin * 1e3,
+        "margin_counted_mv": counted * 1e3,
+        "band": band,
+        "spacing_mhz": max(up, down) / 1e6,
+        "lock_cold_v": cold_lock,
+        "lock_hot_v": hot_lock,
+        "drift_mhz": drift / 1e6,
+        "cpu_s": sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError, OSError) as problem:
+        sys.stderr.write(f"warm bench: {problem}\n")
+        sys.exit(1)
