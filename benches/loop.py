@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError, alters  # noqa: E402
+from measure.report import cpu_seconds, print_figures  # noqa: E402
 from model.blocks import choose_band  # noqa: E402
 
 FREF = 156.25e6
@@ -422,9 +422,8 @@ def main():
     except (SimulationError, waveform.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = cpu_seconds()
+    print_figures(figures)
     return 0
 
 

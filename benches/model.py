@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches.loop import OSC_STEP, Loop  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
+from measure.report import cpu_seconds, print_figures  # noqa: E402
 from model import fit, params, sim  # noqa: E402
 from model.blocks import MeasureFailure  # noqa: E402
 from model.linear import LinearLoop  # noqa: E402
@@ -135,9 +135,8 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = cpu_seconds()
+    print_figures(figures)
     # A figure that could not be made is left out, so that its row fails, while the others still count.
     for reason in missing:
         print(f"model bench: no {reason}", file=sys.stderr)

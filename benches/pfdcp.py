@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.spice import Corner, SimulationError, run_ngspice  # noqa: E402
 from measure.waveform import MeasureError, read_wrdata  # noqa: E402
+from measure.report import cpu_seconds, print_figures, run_bench  # noqa: E402
 
 FREF = 156.25e6
 PERIOD = 1 / FREF
@@ -267,15 +267,10 @@ def main():
     figures["spur_dbc"] = worst_spur(figures[f"spur_{name}_dbc"] for name in levels)
     figures["offset_ps"] = figures["offset_mid_ps"]
     figures["kvco_assumed_mhz_per_v"] = KVCO / 1e6
-    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = cpu_seconds()
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, SimulationError, OSError, KeyError, ValueError) as problem:
-        sys.stderr.write(f"pfdcp bench: {problem}\n")
-        sys.exit(1)
+    run_bench(main, "pfdcp", (MeasureError, SimulationError, OSError, KeyError, ValueError))

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop import BANDS, FTARGET, LONG_HOLD, OSC_STEP, TABLE_HOLD, Loop  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
+from measure.report import cpu_seconds, print_figures, run_bench  # noqa: E402
 
 
 def overlap(first, second):
@@ -69,16 +69,11 @@ def main():
         "settle_error_mhz": (table[0][high] - held) / 1e6,
         "hold_ns": TABLE_HOLD * 1e9,
         "step_ps": oscillator.largest * 1e12,
-        "cpu_s": sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)),
+        "cpu_s": cpu_seconds(),
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, MeasureError, OSError) as problem:
-        sys.stderr.write(f"vco bench: {problem}\n")
-        sys.exit(1)
+    run_bench(main, "vco", (SimulationError, MeasureError, OSError))

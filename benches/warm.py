@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from loop import BANDS, FTARGET, OSC_STEP, TABLE_HOLD, Loop  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError, alters  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
+from measure.report import cpu_seconds, print_figures, run_bench  # noqa: E402
 
 COLD, ROOM, HOT = -40.0, 27.0, 125.0
 COUNT = FTARGET / 256     # one count of the band search's 256-cycle window
@@ -132,16 +132,11 @@ def main():
         "lock_cold_v": cold_lock,
         "lock_hot_v": hot_lock,
         "drift_mhz": drift / 1e6,
-        "cpu_s": sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)),
+        "cpu_s": cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, MeasureError, OSError) as problem:
-        sys.stderr.write(f"warm bench: {problem}\n")
-        sys.exit(1)
+    run_bench(main, "warm", (SimulationError, MeasureError, OSError))

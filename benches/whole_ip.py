@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop import IP, OSC_STEP, TREF, FTARGET, Loop, ip_deck  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.spice import Corner, SimulationError  # noqa: E402
+from measure.report import cpu_seconds  # noqa: E402
 
 LIMITS = ROOT / "signoff/proquad.limits.toml"
 FOLDER = ROOT / "build/whole_ip"
@@ -212,7 +212,7 @@ def main():
         (FOLDER / "figures.txt").write_text(f"failed: {error}\n")
         print(f"whole-IP run failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    figures["cpu_s"] = cpu_seconds()
     text = NOTE + "\n" + "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
     (FOLDER / "figures.txt").write_text(text)
     print(text, end="")

@@ -1,6 +1,6 @@
-import resource
 import sys
 
+from measure.report import cpu_seconds, print_figures
 from measure.spice import Corner, SimulationError
 from measure.waveform import MeasureError
 
@@ -54,9 +54,8 @@ def main():
     print("budget: reference assumed at -130 dBc/Hz at 10 kHz, 10 dB a decade onto a -150 dBc/Hz floor")
     figures = {"jitter_ps": figures.pop("jitter_ps"), "loop_values_from_plan": 1, **figures}
     figures.update(band=band, vctrl_v=vctrl, cpin_pf=loop["cpin_f"] * 1e12)
-    figures["cpu_s"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = cpu_seconds()
+    print_figures(figures)
     return 0
 
 

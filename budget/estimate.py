@@ -1,8 +1,8 @@
 import csv
-import resource
 
 import numpy as np
 
+from measure.report import cpu_seconds
 from measure.spice import SimulationError
 
 from . import loop as loopmodel
@@ -17,10 +17,6 @@ PHASES = stages.PHASES
 
 def _on_grid(f, density):
     return np.exp(np.interp(np.log(GRID), np.log(f), np.log(np.maximum(density, 1e-300))))
-
-
-def _cpu():
-    return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def _edge_variance(sigmas):
@@ -52,7 +48,7 @@ def measure(corner, params):
     # OSCILLATOR
     osc_figures, osc_density, gate_density, osc_run = oscillator.phase_noise(corner, params["band"], params["vctrl_v"], params["kvco_hz_per_v"])
     f_osc = osc_figures["osc_frequency_ghz"] * 1e9
-    corner.note(f"budget: oscillator runs done at {_cpu():.1f} s of CPU")
+    corner.note(f"budget: oscillator runs done at {cpu_seconds():.1f} s of CPU")
     t = osc_run["time"]
     late = t > t[-1] - 2e-9
     buffer_slew = stages.slew(t, osc_run["v(clkp)"] - osc_run["v(clkn)"], 0.0)
@@ -62,7 +58,7 @@ def measure(corner, params):
     waves = corner.run("budget_chain", stages.chain_deck(vdd, f_osc), stages.chain_probes(), (stages.CHAIN_STEP, stages.CHAIN_STOP, stages.CHAIN_STEP))
     chain = stages.chain_figures(waves, vdd)
     noise, _ = stages.crossing_noise(corner, vdd, chain["latch_cm"], chain["div2_cm"], buffer_cm)
-    corner.note(f"budget: divider, converter and pfd runs done at {_cpu():.1f} s of CPU")
+    corner.note(f"budget: divider, converter and pfd runs done at {cpu_seconds():.1f} s of CPU")
     slews = dict(chain["slews"], vcobuf=buffer_slew)
     sigma = {}
     sigma["vcobuf"] = noise["vcobuf"][0] / slews["vcobuf"]
@@ -78,7 +74,7 @@ def measure(corner, params):
 
     # PUMP, BIAS AND FILTER
     f_pump, currents = pump.vctrl_noise(corner, params["vctrl_v"])
-    corner.note(f"budget: pump run done at {_cpu():.1f} s of CPU")
+    corner.note(f"budget: pump run done at {cpu_seconds():.1f} s of CPU")
     return {
         "oscillator": osc_density(GRID),
         "varactor_bias": gate_density(GRID),

@@ -249,9 +249,10 @@ reading of the waveforms of a clean-clone CI run.
      - serious
      - The IP's own oscillator is preset by initial condition on vctrl and the filter, with no clamp source,
        and run with the reference level with the first fb edge until it reads within 19.5 ppm of 5.0 GHz
-       (Newton steps on vctrl, run on pll_top alone with the monitor's taps as load, whose readings track the
-       whole IP's within 1 ppm). The whole IP's own accepting run is resumed with the reference moved 60 ps ahead of the next
-       fb edge for ten cycles. The reference is a squared sine through 100 Ohm with 50 ps edges that opens at
+       (one pll_top reading, with the monitor's taps as load, gives the in-place offset and the first Newton
+       step on vctrl, and the whole IP takes the further steps; a run whose first fb edge lands over 100 ps from
+       the placed reference stops at that edge and reruns with the reference on it). The whole IP's own
+       accepting run is resumed with the reference moved 60 ps ahead of the next fb edge for ten cycles. The reference is a squared sine through 100 Ohm with 50 ps edges that opens at
        its lowest point, so it has no runt. Counts are real oscillator edges in each reference period.
        correction_ok needs at least half the shrink that the linear loop predicts from the measured Icp, R1,
        C1, C2 and oscillator gain, with R1 C2 spreading each correction (N6).
@@ -266,8 +267,10 @@ reading of the waveforms of a clean-clone CI run.
      - serious
      - The oscillator bench and the loop fits run the IP's own chain (vco, coil and vcobuf loaded by the
        quad, div2 and tspc8 with the lane loads, bias from the bias cell). Each vctrl level is its own run
-       held 12 ns, because the oscillator takes about 20 ns to settle after a start or a large bank step, and
-       bands run in pairs that differ in bit 0 alone. The dividers' real delay, walked back from the fb edge to
+       held 8 ns, and bands run in pairs that differ in bit 0 alone. The oscillator takes about 20 ns to settle
+       after a start or a large bank step, and 8 ns reads 0.4 to 1.8 MHz above a 12 ns hold with the gain within
+       0.3 % at tt and ff, and the loop and model rows held at every corner (``loop`` and ``model`` while
+       designing). The dividers' real delay, walked back from the fb edge to
        the tank edge that clocked it (about 0.73 ns at tt), goes to the loop model, and osc_div.sp no longer
        claims a fitted delay. The remaining gap between the settling run's lock vctrl (1.038 V) and the whole
        IP's (1.087 V) at tt is mostly the 0.1 % that 50 points a cycle reads slow (R9).
@@ -663,6 +666,14 @@ the stock OpenROAD flow, every block's shortest bench was run at the crossings o
      - serious
      - None yet.
      - ``make crossings``, ``pairing`` and ``monitor`` (listed)
+   * - T1
+     - The analog top ``proquad`` has no fb output, while the logic's band search, fb count and lock detection
+       count fb. The integrated IP could not search its bands; every bench so far drives the logic from the model
+       or holds the band.
+     - serious
+     - None yet. pll_top's fb is to leave the block through its own buffer, so that the pfd's input keeps its
+       load, as a port of ``proquad`` with the logic's input and wiring as its bench load.
+     - none yet (listed as pending)
    * - W1
      - The settling and ten-cycle runs stand in for one transistor run from a phase step to lock, which had not
        been run.

@@ -141,6 +141,42 @@ integrates 10 kHz to 40 MHz for each phase.
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
+## Oscillator margins and warm drift
+
+The bands reach 2 % beyond the specification's 4.95 to 5.05 GHz at every corner, which leaves room for the coil's
+spread beyond lcoil_scale, and adjacent bands overlap by 0.3 or more at ss (project rows band_margin_low,
+band_margin_high and band_overlap_margin). The schematic carries every MIM's bottom plate on its own node and the
+varactors' n-well on vctrl as estimated loads. A band locked cold must keep its lock point inside the vctrl window
+as the part warms, so the varactor ladder's lower half is p-well resistor in deep n-well and its upper half
+xhigh poly, and the taps rise with temperature. The `warm` bench searches the band at -40 C along the logic's own
+path and holds it at 27 and 125 C, with 5.0 GHz placed half a band spacing either side of the cold preset
+frequency. Row warm_drift_margin holds that lock point 50 mV inside the window. Row warm_search_margin adds the
+band search's one-count error on each 256-cycle count, and it is not met yet (listed in `signoff/pending`).
+
+## Logic flow
+
+The logic goes through the stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) by `flow/run.py`, which
+both `make flow` and the bench `flow` run. The flow synthesises `rtl/`, places, builds the clock trees and routes,
+with the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries loaded together for timing repair.
+The constraints in `flow/proquad_ctl.sdc` set ref_clk at 156.25 MHz, ctl_clk generated from it by the divider, fb
+at up to 182 MHz, and derates of 0.95 early and 1.05 late. The figures come from the routed design, timed in one
+OpenROAD session for each corner with that corner's library alone, because a divided clock's latency mixes the
+corners when both are loaded. Parasitics are extracted with the kit's max rules for the slow corner and its min
+rules for the fast one. slack_slow and slack_fast are the worse of setup and hold at each corner, and
+route_violations is the detailed router's final count plus the nets that fail the antenna check. The flow's own
+`make lvs` fails as installed, so the logic has no LVS.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss devices
+at 1.71 V and -40 C, ff devices at 1.71 V and 125 C, and each extreme of devices against the opposite passives
+(`make crossings`, through `crossings/crossings.toml`, which adds those four corners to the project's
+configuration). The figures and runs are in `doc/crossings.rst`. The pfd, pump, filter, spur, divider ratio and
+band coverage hold at all four. The quad stops dividing with ss devices and low passives at 125 C, and above about
+5.0 GHz with ff devices at 1.71 V and 125 C, a converter stops at duty code 63 with ss devices at -40 C, div2 runs
+free with its input held at the hot fast crossings, and mon_tap gives no stop edge on rise-to-fall readings cold.
+None of these is mended yet, and each is listed in `signoff/pending`.
+
 The logic's bench (`tb/`) closes its loops around the loop model, with the monitor modelled as a reading of the
 plant's spacing and duty with noise. Its 16 cases are in `tests/cases/logic/`: cold start on the tt, ss and ff band
 tables with 5.0 GHz at a band edge and mid-band, vctrl pinned at a rail, feedback 3 ns early after lock, done never
@@ -150,7 +186,7 @@ error, and reset and loss of reference during calibration.
 The monitor has been rebuilt to the plan's monitor requirements, and it does not read correctly yet. Its pairing of
 start and stop edges holds at tt and ff over 128 re-arms, and its idle current is leakage only, but small positive
 inputs end at once with over-range, negative inputs wrap, the falling-edge path is 22 to 41 ps slower than the
-rising one, and it holds 546 devices against 450. Its rows stand in `signoff/pending` with their figures.
+rising one, and it holds 590 devices against 450. Its rows stand in `signoff/pending` with their figures.
 
 ## Sign-off
 
@@ -172,10 +208,15 @@ which `make test` prints.
 | `make logic` | the logic bench around the loop model and the Icarus reset test |
 | `make logic-synth` | Yosys synthesis of proquad_ctl, failing on any latch |
 | `make plots` | the tuning curves and the lock transient at tt, into `doc/plots/` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last whole run of both configurations (`RUN=path/build/signoff` for another run) |
+| `make flow` | the logic through the stock OpenROAD flow, routed and timed at the slow and fast corners, into `build/flow` |
+| `make whole-ip` | the whole IP on transistors at tt from a 0.25 ns phase step at the preset, outside CI (about two CPU hours) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI |
 | `signoff sim signoff/proquad.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
-Magic, Verilator, Icarus Verilog and a C++ compiler, Python 3 with numpy and pytest, and GNU make. The layout plot
+Magic, Verilator, Icarus Verilog and a C++ compiler, OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad and
+Yosys), Python 3 with numpy and pytest, and GNU make. The layout plot
 needs `$PYTHON_EXE` with its klayout module. The plot scripts also
 need matplotlib, which CI does not install.
 
@@ -218,6 +259,8 @@ to the loop model.
 - `doc/design_review.rst`: the review cases, their fixes and the test or run that covers each.
 - `doc/failures/`: one short note for each design failure met, with its cause and fix.
 - `doc/registers.rst`: the control logic's register map.
+- `doc/datasheet.md`: the datasheet, written by `make datasheet` (`tools/datasheet.py`) from a whole run.
+- `doc/crossings.rst`: every block's shortest bench at the crossings, with the run of each figure.
 - `model/params.md`: the loop model's parameters and where each is measured.
 - `doc/plots/`: the tuning curves and the lock transient at tt, made by `doc/plots/make_plots.py`, the phase
   noise by source at tt, made by `doc/plots/phase_noise.py`, and the quad's layout, made by `doc/plots/layout.py`.
