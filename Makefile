@@ -7,7 +7,7 @@ PYTHON ?= python3
 # LOOP BENCHES
 # Both benches run and print their figures. signoff sim also fails on a row that another bench must fill
 # (the model comparison), so success is a bench's own last figure, cpu_s, in what it printed.
-loop:
+loop: build/extracted/quad.merged.spice
 	@mkdir -p build
 	@status=0; for bench in loop loop10; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) 2>&1 | tee build/make-$$bench-$(CORNER).log; \
@@ -82,7 +82,7 @@ flow:
 # LOOP MODEL
 # signoff sim holds the jitter rows, which the specification sets at tt alone, at any corner it is given, so
 # at ss and ff those two are left out of the target's verdict.
-model:
+model: build/extracted/quad.merged.spice
 	@mkdir -p build
 	@signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/make-model-$(CORNER).log; \
 	missed=$$(grep "^row .*\(missed\|not measured\)" build/make-model-$(CORNER).log | \
@@ -90,7 +90,7 @@ model:
 	test "$$missed" -eq 0 || { echo "make model: $$missed rows missed or not measured at $(CORNER)" >&2; exit 1; }
 
 # NOISE BUDGET
-budget:
+budget: build/extracted/quad.merged.spice
 	signoff sim $(CONFIG) budget --corner tt
 
 # QUAD MISMATCH BENCH
