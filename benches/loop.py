@@ -480,9 +480,9 @@ def top_deck(loop, band, vctrl, ref_first):
     vdd = loop.vdd
     skew, duty = trim_ports()
     lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
-    loads = "\n".join(f"c_{node} {node} 0 5f" for node in ("phase_slip", "vc_low", "vc_high"))
+    loads = "\n".join(f"c_{node} {node} 0 5f" for node in ("phase_slip", "vc_low", "vc_high", "fb"))
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty,
-             "clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "vdd", "0"]
+             "clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "fb", "vdd", "0"]
     tap = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol"]
     return f"""vsupply vdd 0 {vdd}
 iiref vdd iref 20u
@@ -518,10 +518,10 @@ def ip_deck(loop, band, vctrl, ref_first):
     skew, duty = trim_ports()
     monitor_in = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(7)] + ["mon_bypass", "mon_rst"]
     monitor_out = [f"mon_count{n}" for n in range(7)] + ["mon_over", "mon_done", "mon_slow_div", "mon_fast_div"]
-    loads = "\n".join(f"c_{node} {node} 0 5f" for node in monitor_out + ["phase_slip", "vc_low", "vc_high"])
+    loads = "\n".join(f"c_{node} {node} 0 5f" for node in monitor_out + ["phase_slip", "vc_low", "vc_high", "fb"])
     lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty, "clk_i", "clk_q", "clk_ib", "clk_qb",
-             "phase_slip", "vc_low", "vc_high", *monitor_in, *monitor_out, "vdd", "0"]
+             "phase_slip", "vc_low", "vc_high", "fb", *monitor_in, *monitor_out, "vdd", "0"]
     # monitor idle: disarmed, digitizer held in reset
     idle = [0] * 14 + [1]
     return f"""vsupply vdd 0 {vdd}

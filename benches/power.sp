@@ -156,7 +156,7 @@ xip ref iref en preset band0 band1 band2 band3 skew_i0 skew_i1 skew_i2 skew_i3 s
 + skew_qb0 skew_qb1 skew_qb2 skew_qb3 skew_qb4 skew_qb5 duty_i0 duty_i1 duty_i2 duty_i3 duty_i4
 + duty_i5 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5 duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4
 + duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4 duty_qb5 clk_i clk_q clk_ib clk_qb phase_slip
-+ vc_low vc_high mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2
++ vc_low vc_high fb mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2
 + mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_rst mon_count0 mon_count1 mon_count2 mon_count3
 + mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdd 0 proquad
 
@@ -179,6 +179,7 @@ c_mon_fast_div mon_fast_div 0 5f
 c_phase_slip phase_slip 0 5f
 c_vc_low vc_low 0 5f
 c_vc_high vc_high 0 5f
+c_fb fb 0 5f
 
 * start-up kick into the tank; the filter starts at the preset
 ikick 0 xip.xpll.outp pulse(0 5m 0 20p 20p 100p 1)

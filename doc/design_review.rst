@@ -671,9 +671,10 @@ the stock OpenROAD flow, every block's shortest bench was run at the crossings o
        count fb. The integrated IP could not search its bands; every bench so far drives the logic from the model
        or holds the band.
      - serious
-     - None yet. pll_top's fb is to leave the block through its own buffer, so that the pfd's input keeps its
-       load, as a port of ``proquad`` with the logic's input and wiring as its bench load.
-     - none yet (listed as pending)
+     - pll_top's fb leaves the block through its own two inverters, about 2 fF on the pfd's input, as the port
+       ``fb`` of ``proquad`` with 20 fF of estimated route, and the benches load it with the logic's input.
+     - a run of the power deck with fb saved: fb follows pll_top's fb by 150 ps, rail to rail, at tt; ``power``
+       54.19 mW at tt and ``loop10`` at ss (32 edges in every period, correction share 0.54) while designing
    * - W1
      - The settling and ten-cycle runs stand in for one transistor run from a phase step to lock, which had not
        been run.

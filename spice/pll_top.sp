@@ -5,7 +5,7 @@
 + duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 duty_i5 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5
 + duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4 duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4
 + duty_qb5
-+ i q ib qb phase_slip vc_low vc_high vdd vss
++ i q ib qb phase_slip vc_low vc_high fb_out vdd vss
 
 * BIAS
 xbias iref en ib_cp ib_vco ib_buf ib_quad ib_div ib_mon vdd vss bias
@@ -33,6 +33,13 @@ xquad clkp clkn i q ib qb ical icalb
 * FEEDBACK DIVIDERS
 xdiv2 ical icalb div1250 ib_div vdd vss div2
 xtspc8 div1250 fb vdd vss tspc8
+
+* FEEDBACK TO THE LOGIC
+* fb leaves through its own buffer, so the pfd's input keeps its load whatever the logic's wiring.
+xmfb1n fbb fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 2 fF on fb
+xmfb1p fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmfb2n fb_out fbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 fF of route and logic input, 150 ps behind fb at tt
+xmfb2p fb_out fbb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * Estimates until the loop is drawn: pump outputs to the filter, fb across the block.

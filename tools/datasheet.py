@@ -71,6 +71,7 @@ PORTS = {
     "phase_slip": "pfd lock sampler, an up or dn pulse still high about 1 ns after the reference edge",
     "vc_low": "vctrl below its window",
     "vc_high": "vctrl above its window",
+    "fb": "oscillator divided by 32, for the band search and lock detection",
     "mon_en": "monitor powered up",
     "mon_arm": "start a conversion",
     "mon_sel": "interval selection",
@@ -97,8 +98,8 @@ PORTS = {
     "cal_done": "calibration finished",
     "cal_fail": "a reading still over range after the last calibration pass, or no done from the monitor",
 }
-ANALOG_OUTPUTS = {"clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "mon_count", "mon_over",
-                  "mon_done", "mon_slow_div", "mon_fast_div"}
+ANALOG_OUTPUTS = {"clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "fb", "mon_count",
+                  "mon_over", "mon_done", "mon_slow_div", "mon_fast_div"}
 SUPPLIES = {"vdda", "vssa"}
 DIRECTIONS = {"input": "in", "output": "out"}
 

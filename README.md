@@ -126,6 +126,15 @@ pump current, filter and oscillator gain. Every figure is measured from the wave
 
 In the CI run of the results table (2026-12-20 22:50 UTC), the ten-cycle run's phase error went from 60 ps to 32.6 and 35.0 ps at tt and ff against a linear prediction of 38.9 and 38.7 ps, with 32 oscillator edges in every reference period, after the whole IP read +5.8 and -7.8 ppm in place. At ss that run stopped before the ten cycles, because its in-place start did not converge: the dividers began one div2 cycle away from the reference in some starts. The bench now reruns such a start, and `signoff sim signoff/proquad.toml loop10 --corner ss` then went from 60 ps to 38.3 ps against 39.6 ps, after -3.6 ppm in place; that mend has not yet been through a whole CI run. The settling run ended 4.9, 6.3 and 5.0 ps from the reference. The whole CI run took about 193 CPU minutes for its spec check, over the 180 that CI aims at (listed in `signoff/pending`).
 
+The run that those two stand in for, the whole IP on transistors from a phase step at the preset, is `make
+whole-ip`, outside CI. It ran once at tt (2026-12-21 01:04 to 03:05 UTC, 7341 CPU s), on the oscillator before its
+margin change (commit 8f20e95), at 100 points a cycle with the monitor powered down and band 7 from the band search.
+Because the whole 3 us would take about 6.5 CPU hours, it stops at the first check where the last 20 reference
+cycles are inside 30 ps. From a 0.25 ns step it was inside 30 ps after 704 ns and read 29.3 ps over its last 20
+cycles at 0.833 us, with the oscillator still 112.5 ppm off while the phase closed, so it shows phase lock but not
+the 20 ppm frequency bound. Over those 833 ns it tracked the behavioural settling run within 12 ps. It has not been
+run on the present oscillator.
+
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt](doc/plots/lock_tt.png)
 
