@@ -42,38 +42,38 @@ budget in `budget/`.
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` of 2026-12-20 23:39 UTC, verdict FAIL, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists with estimated wire loads for every other block. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` of 2026-12-21 03:55 UTC, verdict OPEN, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists with estimated wire loads for every other block. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_coverage_low | <= 4.95 GHz | 4.612 | 4.325 | 4.9 | pass |
-| band_coverage_high | >= 5.05 GHz | 5.402 | 5.096 | 5.741 | pass |
-| band_overlap | >= 0.25 band | 0.3987 | 0.2941 | 0.4211 | pass |
-| bandwidth | 1 to 3 MHz | 1.966 | 2.043 | 1.724 | pass |
-| phase_margin | >= 55 deg | 64.6 | 63.73 | 63.42 | pass |
-| cold_start | <= 25 us | 11 | 10.46 | 10.26 | pass |
-| jitter | <= 1.5 ps rms | 0.541 |  |  | pass |
-| jitter_stretch | <= 1.2 ps rms | 0.541 |  |  | not run (stretch) |
-| reference_spur | <= -40 dBc | -85.06 | -82.14 | -86.19 | pass |
+| band_coverage_low | <= 4.95 GHz | 4.539 | 4.243 | 4.829 | pass |
+| band_coverage_high | >= 5.05 GHz | 5.489 | 5.169 | 5.853 | pass |
+| band_overlap | >= 0.25 band | 0.3904 | 0.3295 | 0.4137 | pass |
+| bandwidth | 1 to 3 MHz | 2.354 | 2.606 | 2.194 | pass |
+| phase_margin | >= 55 deg | 63.22 | 60.43 | 63.78 | pass |
+| cold_start | <= 25 us | 10.99 | 10.41 | 10.83 | pass |
+| jitter | <= 1.5 ps rms | 0.5559 |  |  | pass |
+| jitter_stretch | <= 1.2 ps rms | 0.5559 |  |  | not run (stretch) |
+| reference_spur | <= -40 dBc | -85.75 | -82.51 | -86.64 | pass |
 | spacing_after_trim | <= 2 ps | 14.08 |  |  | pending |
 | duty_after_trim | <= 0.75 % | 6.152 |  |  | pending |
 | monitor_accuracy | <= 1.5 ps |  |  | 8.991 * | not run (stretch) |
-| power | <= 70 mW | 54.03 |  |  | pass |
-| lock_typical_phase | <= 30 ps | 4.859 |  |  | pass |
-| lock_typical_frequency | <= 20 ppm | 0.4528 |  |  | pass |
-| lock_corners_phase | <= 30 ps | 4.859 | 6.343 | 4.973 | pass |
-| lock_corners_frequency | <= 20 ppm | 0.4528 | 3.513 | 0.07949 | pass |
+| power | <= 70 mW | 54.17 |  |  | pass |
+| lock_typical_phase | <= 30 ps | 5.388 |  |  | pass |
+| lock_typical_frequency | <= 20 ppm | 0.9387 |  |  | pass |
+| lock_corners_phase | <= 30 ps | 5.388 | 5.034 | 6.678 | pass |
+| lock_corners_frequency | <= 20 ppm | 0.9387 | 4.966 | 0.0559 | pass |
 | lock10_typical_count | <= 0 cycles | 0 |  |  | pass |
 | lock10_typical_correction | >= 1 | 1 |  |  | pass |
-| lock10_corners_count | <= 0 cycles | 0 * |  | 0 * | error |
-| lock10_corners_correction | >= 1 | 1 * |  | 1 * | error |
-| model_agreement | <= 20 % | 18.29 | 13.94 | 7.169 | pass |
+| lock10_corners_count | <= 0 cycles | 0 | 0 | 0 | pass |
+| lock10_corners_correction | >= 1 | 1 | 1 | 1 | pass |
+| model_agreement | <= 20 % | 17.79 | 18.1 | 10.22 | pass |
 | logic_bench | <= 0 | 0 |  |  | pass |
 | logic_cases | >= 6 | 16 |  |  | pass |
 | logic_reset | <= 0 | 0 |  |  | pass |
-| slack_slow | >= 0 ns |  |  |  | pending |
-| slack_fast | >= 0 ns |  |  |  | pending |
-| route_violations | <= 0 |  |  |  | pending |
+| slack_slow | >= 0 ns | 0.2621 |  |  | pass |
+| slack_fast | >= 0 ns | 0.1066 |  |  | pass |
+| route_violations | <= 0 | 0 |  |  | pass |
 | pump_icp_r1 | 2.7 to 3.3 V | 2.977 | 2.85 | 3.124 | pass |
 | window_low_below | >= 1 | 1 | 1 | 1 | pass |
 | window_low_inside | <= 0 | 0 | 0 | 0 | pass |
@@ -88,6 +88,11 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 23:39 UTC, verdict
 | divider_ratio | 15.99 to 16.01 | 16 | 16 | 16 | pass |
 | monitor_over_range_high | >= 1 | 0 | 0 | 0 | pending |
 | monitor_over_range_low | >= 1 | 0 | 0 | 0 | pending |
+| band_margin_low | <= 4.85 GHz | 4.539 | 4.243 | 4.829 | pass |
+| band_margin_high | >= 5.15 GHz | 5.489 | 5.169 | 5.853 | pass |
+| band_overlap_margin | >= 0.3 band | 0.3904 | 0.3295 | 0.4137 | pass |
+| warm_drift_margin | >= 50 mV | 180.9 | 78.48 | 162.1 | pass |
+| warm_search_margin | >= 50 mV | 5.131 | -81.9 | -32.87 | pending |
 | quad_skew_lsb | <= 0.4 ps | 0.1007 | 0.1866 | 0.08197 | pass |
 | quad_duty_range_margin | >= 0.333 | 0.3779 | -0.07965 | 0.5542 | pending |
 | divider_fb_fast | 15.99 to 16.01 | 16 | 16 | 16 | pass |
@@ -107,7 +112,7 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-20 23:39 UTC, verdict
 
 The drawn quad's own configuration (`signoff run signoff/quad.toml`, same CI run) ended SIGNOFF PASS: zero DRC errors
 in the kit's KLayout deck and Magic's full rules, an LVS match, area 37,787 um2, and the layout fault
-`quad_copy_clock_via` caught by LVS. It simulates signoff's own extraction, about 300 s of ngspice a corner.
+`quad_copy_clock_via` caught by LVS. It simulates signoff's own extraction, about 300 s of ngspice a corner. The proquad configuration ended SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -124,7 +129,7 @@ reference cycles on transistors alone, monitor idle. It passes only where every 
 oscillator edges and the phase error shrinks by at least half of what the linear loop predicts from the measured
 pump current, filter and oscillator gain. Every figure is measured from the waveforms.
 
-In the CI run of the results table (2026-12-20 22:50 UTC), the ten-cycle run's phase error went from 60 ps to 32.6 and 35.0 ps at tt and ff against a linear prediction of 38.9 and 38.7 ps, with 32 oscillator edges in every reference period, after the whole IP read +5.8 and -7.8 ppm in place. At ss that run stopped before the ten cycles, because its in-place start did not converge: the dividers began one div2 cycle away from the reference in some starts. The bench now reruns such a start, and `signoff sim signoff/proquad.toml loop10 --corner ss` then went from 60 ps to 38.3 ps against 39.6 ps, after -3.6 ppm in place; that mend has not yet been through a whole CI run. The settling run ended 4.9, 6.3 and 5.0 ps from the reference. The whole CI run took about 193 CPU minutes for its spec check, over the 180 that CI aims at (listed in `signoff/pending`).
+In the CI run of the results table (2026-12-21 03:12 UTC), the ten-cycle run's phase error went from 60 ps to 34.7, 47.6 and 30.9 ps at tt, ss and ff against a linear prediction of 36.1, 36.1 and 34.4 ps, with 32 oscillator edges in every reference period, after the whole IP read -6.7, -14.0 and +11.0 ppm in place. At ss the shrink was 0.52 of the prediction, close to the bench's bound of one half, because the oscillator in place was still drifting when the ten cycles began. After fb was brought out of the analog top, `signoff sim signoff/proquad.toml loop10 --corner ss` read 0.54. The settling run ended 5.4, 5.0 and 6.7 ps from the reference. That CI run spent about 226 CPU minutes, over the 180 that CI aims at (listed in `signoff/pending`), and took 49 minutes on 8 cores.
 
 The run that those two stand in for, the whole IP on transistors from a phase step at the preset, is `make
 whole-ip`, outside CI. It ran once at tt (2026-12-21 01:04 to 03:05 UTC, 7341 CPU s), on the oscillator before its
@@ -232,28 +237,30 @@ need matplotlib, which CI does not install.
 ## Benches
 
 Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
-(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-20 22:50 UTC, on 8 cores that were also running other benches, so its CPU times run high. signoff runs the quad bench's mismatch samples at tt alone; `make bench BLOCK=quad SEEDS=mc CORNER=ss` runs them at another corner.
+(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-21 03:12 UTC, on 8 cores that were also running one other bench. signoff runs the quad bench's mismatch samples at tt alone; `make bench BLOCK=quad SEEDS=mc CORNER=ss` runs them at another corner.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
-| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by the drawn quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own run with 8 ns of start-up at 50 points a cycle | 318 s / 285 s / 403 s | CI |
-| pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 6 s / 6 s / 6 s | CI (ngspice analysis time) |
-| cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 9 s / 10 s / 11 s | CI (ngspice analysis time) |
-| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points | 105 s / 102 s / 105 s | CI |
-| divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 47 s / 41 s / 57 s | CI (ngspice analysis time) |
-| quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 43 s / 38 s / 45 s | CI (ngspice analysis time) |
-| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 940 s / 1040 s / 920 s | CI |
-| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 91 s / 86 s / 97 s | CI |
-| power | the whole IP at tt with the monitor idle, 20 ns | 245 s | CI (ngspice analysis time) |
-| model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 382 s / 254 s / 342 s | CI |
-| loop | the band search along the logic's own path and the oscillator fit on the IP's chain, then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 617 s / 607 s / 761 s | CI |
-| loop10 | the same search, a two-level fit, Newton steps on pll_top, then the whole IP settled in place and ten reference cycles | 1225 s / 1174 s / 1301 s | CI at tt and ff; ss from `signoff sim ... loop10 --corner ss` after the in-place mend |
-| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 158 s | CI |
-| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 2 s / 1 s | CI (ngspice analysis time) |
-| quad | for each of 8 fixed-seed mismatch samples at tt: the drawn quad with mon_tap (settling, eight tap selections, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_ta, mon_vro and mon_dly runs, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 91 to 116 s a sample, 873 s for 8 | CI |
+| vco | the IP's oscillator chain (vco, coil, vcobuf loaded by the drawn quad, div2 and tspc8, bias cell), 16 bands in bit-0 pairs, each vctrl level its own run with 8 ns of start-up at 50 points a cycle | 276 s / 242 s / 323 s | CI |
+| pfd | pfd loaded by the pump itself: in lock, feedback 1.5 ns and 3 ns late and early, shortest reset pulse | 4 s / 4 s / 7 s | CI (ngspice analysis time) |
+| cp | bias, cp and lf with the oscillator's vctrl pin: pump currents over the window, Icp x R1, preset, window flags | 14 s / 17 s / 16 s | CI (ngspice analysis time) |
+| pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points, one settling and two measured cycles each | 86 s / 113 s / 95 s | CI |
+| divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 46 s / 35 s / 60 s | CI (ngspice analysis time) |
+| quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 46 s / 41 s / 64 s | CI (ngspice analysis time) |
+| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 718 s / 785 s / 745 s | CI |
+| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 112 s / 110 s / 115 s | CI |
+| power | the whole IP at tt with the monitor idle, supply averaged over one reference period from 4 ns | 115 s | CI (ngspice analysis time) |
+| model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 308 s / 193 s / 264 s | CI |
+| loop | the band search along the logic's own path and the oscillator fit on the IP's chain (8 ns holds at 50 points a cycle), then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 493 s / 508 s / 615 s | CI |
+| loop10 | the same search, a two-level fit, one pll_top reading, Newton steps on the whole IP in place, then ten reference cycles | 1061 s / 1000 s / 961 s | CI |
+| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 142 s | CI |
+| behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 1 s / 2 s | CI (ngspice analysis time) |
+| quad | for each of 8 fixed-seed mismatch samples at tt: the drawn quad with mon_tap (settling, eight tap selections, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_ta, mon_vro and mon_dly runs, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 66 to 77 s a sample, 576 s for 8 | CI |
+| warm | the oscillator chain searched along the logic's path at -40 C, then that band held at 27 and 125 C, a three-level curve at each temperature | 152 s / 140 s / 179 s | CI |
+| flow | the logic through the stock OpenROAD flow, routed, then one timing session for each corner | 824 s, no corner | CI |
 
-The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 505 s on
-8 cores; `lf_r1_short` reruns the model bench at every corner.
+The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 443 s on
+8 cores (about 17 CPU minutes, most of it `lf_r1_short`, which reruns the model bench at every corner).
 
 The behavioural loop was closed first (`benches/behavioural/loop_behavioural.sp`), then the transistor pfd was
 swapped in with an ideal pump (`benches/behavioural/loop_pfd.sp`: 19.1 ps phase error after 1.5 us at tt, from
