@@ -219,6 +219,8 @@ other runs (its load stood near 20 on 8 cores, so the times run high):
      - 241, 207, 291, 239 (cpu_s)
 
 The quadconv runs used the extraction with md5 aa86eb976a8407fe43f4fa6fdc358ac8, and the vco runs used
-``spice/vco.sp`` with md5 c27853cc47eb34a71391d172d09e14e4. The copies of the divider, quadconv, power and monitor
+``spice/vco.sp`` with md5 c27853cc47eb34a71391d172d09e14e4, the committed oscillator. The pfdcp and power runs
+carry the oscillator too, and they ran while ``spice/vco.sp`` was being widened, so their oscillator is an earlier
+version than the committed one and they have not been rerun. The copies of the divider, quadconv, power and monitor
 decks named under Misses were run in a scratch folder outside the project, at the crossings named there, and are
 not benches of the project.

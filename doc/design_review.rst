@@ -695,9 +695,12 @@ Each change below was forced by a measured figure, or by a case above, and names
 - div2 runs at 1.0 mA, not 2 mA. Its clock pair is held at W = 3 um to keep the quad's loads equal, and at 0.4 to
   0.5 mA a latch that size lost count at ss (``divider`` bench, ss, noted in the div2 failure note). tspc8 takes
   48 uA against 0.5 mA.
-- The oscillator covers 4.62 to 5.40 GHz at tt (``vco`` bench, tt), narrower than the planned 4.50 to 5.50 GHz,
-  because the gain limit and the overlap target pull against each other. It still covers 4.95 to 5.05 GHz at every
-  corner.
+- The oscillator covers 4.54 to 5.49 GHz at tt, 4.24 to 5.17 GHz at ss and 4.83 to 5.85 GHz at ff, with a gain of
+  105, 122 and 94 MHz/V at 5.0 GHz, so the bandwidth is 2.35, 2.61 and 2.19 MHz against the plan's 2.1 MHz (M1,
+  ``vco`` and ``model`` benches, CI run of 2026-12-21 03:12 UTC).
+- The varactor ladder is p-well resistor in deep n-well under xhigh poly, not a plain poly divider, so its taps rise
+  with temperature (M2).
+- fb leaves the analog top through its own buffer as port ``fb`` for the logic (T1).
 - R1 is 14.1 um of res_high_po 0.35 um, not 16 um: the kit's head resistance put 16 um at 16.9 kOhm (lf failure
   note).
 - mon_tap compares each phase with a shared mid-supply reference (Q1) and has an arm input (Q2). Its chop swaps the

@@ -209,6 +209,16 @@ limits and holds each figure to the specification. Only its verdict `SIGNOFF PAS
 met the verdict is `SIGNOFF OPEN`, with every unmet row and every part not built yet listed in `signoff/pending`,
 which `make test` prints.
 
+The release runs, on a clean clone of commit fc1eea0 (2026-12-21 04:08 to 04:55 UTC), printed:
+
+| command | last line | what failed |
+|---|---|---|
+| `signoff run signoff/quad.toml --release` | `SIGNOFF PASS quad: 6 passed; not applicable: lef, rebuilt, goals` | nothing; its notes say that density rules run only on cells marked for them, antenna rules are not run, and mismatch was not simulated |
+| `signoff run signoff/proquad.toml --release` | `SIGNOFF FAIL proquad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | spec, 46 of 60 rows passed: the 14 rows listed in `signoff/pending`, which a release admits only once out of reach; faults 3 of 3 passed |
+
+The release run of proquad gave the same figures as the CI run, with the fb buffer in place: the ten-cycle run's
+correction share was 1.08, 0.54 and 1.12 at tt, ss and ff, and power 54.19 mW.
+
 ## Use
 
 | command | what it does |
@@ -227,6 +237,11 @@ which `make test` prints.
 | `make whole-ip` | the whole IP on transistors at tt from a 0.25 ns phase step at the preset, outside CI (about two CPU hours) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI |
 | `signoff sim signoff/proquad.toml BENCH --corner tt` | one bench at one corner while designing |
+
+From a clean clone (2026-12-21, commit 5cb5aae, empty HOME), `make loop CORNER=ss`, `make model`, `make budget` and
+`make layout` ran and passed, `make bench BLOCK=quad SEEDS=mc` ran its 8 samples and exited 1 because
+spacing_after_trim and duty_after_trim are missed (listed in `signoff/pending`), and `make datasheet` on commit
+fc1eea0 rewrote `doc/datasheet.md` and the plots byte for byte. `make test` is the CI run.
 
 CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
 Magic, Verilator, Icarus Verilog and a C++ compiler, OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad and
