@@ -241,7 +241,8 @@ correction share was 1.08, 0.54 and 1.12 at tt, ss and ff, and power 54.19 mW.
 From a clean clone (2026-12-21, commit 5cb5aae, empty HOME), `make loop CORNER=ss`, `make model`, `make budget` and
 `make layout` ran and passed, `make bench BLOCK=quad SEEDS=mc` ran its 8 samples and exited 1 because
 spacing_after_trim and duty_after_trim are missed (listed in `signoff/pending`), and `make datasheet` on commit
-fc1eea0 rewrote `doc/datasheet.md` and the plots byte for byte. `make flow` on commit 6d6fd7e gave
+fc1eea0 rewrote `doc/datasheet.md` and the plots byte for byte. `make loop` (tt) on commit 6d6fd7e passed both benches
+(settling 5.39 ps, ten-cycle correction share 1.08), and `make flow` gave
 the CI run's slack and violations (837 CPU s). `make test` is the CI run.
 
 CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
