@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,9 @@ from measure.waveform import MeasureError  # noqa: E402
 from measure.report import cpu_seconds, print_figures, run_bench  # noqa: E402
 
 COLD, ROOM, HOT = -40.0, 27.0, 125.0
-COUNT = FTARGET / 256     # one count of the band search's 256-cycle window
+SEARCH_RTL = ROOT / "rtl" / "band_search.sv"
+
+Windows = namedtuple("Windows", "coarse fine settle")   # reference cycles
 
 
 class ColdSearch(Loop):
@@ -70,12 +74,50 @@ def lock_level(levels, frequencies, target):
     return float(real[np.argmin(np.abs(real))] + middle)
 
 
+def search_windows(path=SEARCH_RTL):
+    """The band search's coarse and fine windows and its settle time after a band change, in reference cycles,
+    read from its RTL."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the band search's RTL: {error}") from None
+    found = {}
+    for key, name, kind in (("coarse", "COARSE_WINDOW", "localparam"), ("fine", "FINE_WINDOW", "localparam"),
+                            ("settle", "SETTLE", "parameter")):
+        values = re.findall(rf"^\s*{kind}\s+int\s+{name}\s*=\s*(\d+)\s*(?:[;,)]|//|$)", text, re.MULTILINE)
+        if len(values) != 1:
+            raise MeasureError(f"{path.name} has no single '{kind} int {name} = <integer>'")
+        found[key] = int(values[0])
+    if min(found.values()) <= 0:
+        raise MeasureError(f"{path.name} gives a window or settle time that is not positive")
+    # SETTLE is in logic cycles, two reference cycles each
+    return Windows(found["coarse"], found["fine"], 2 * found["settle"])
+
+
+def count_error(spacing, windows):
+    """How far beyond half a band spacing from 5.0 GHz the kept band can lie, for the search's windows.
+
+    The last trial and its neighbour are counted back to back, two fine windows of N and the settle of S between,
+    and the search keeps the slower band when that joint count is above target. It can keep the farther band, d
+    from 5.0 GHz, only where the two distances differ by less than (FTARGET + S d) / N: one count, plus the settle,
+    during which the count may follow either band. With d = spacing / 2 + error that gives
+    error = (FTARGET + S spacing / 2) / (2 N - S). A trial misjudged earlier by one count of its own window ends
+    the search on that band itself, FTARGET / window from 5.0 GHz at most, which can lie further out."""
+    if spacing <= 0:
+        raise MeasureError("band spacings must be positive")
+    coarse, fine, settle = windows
+    final = (FTARGET + settle * spacing / 2) / (2 * fine - settle)
+    early = FTARGET / min(coarse, fine) - spacing / 2
+    return max(final, early)
+
+
 def margin_of(curves, preset, window, spacing_up, spacing_down, extra=0.0):
     """Worst distance to the vctrl window over the lock points that the search can leave and the held temperatures.
 
     The search keeps the band whose count at the preset is nearest 5.0 GHz, so on the kept band 5.0 GHz can lie up
     to half the spacing to the faster neighbour above the band's cold preset frequency, or half the spacing to the
-    slower one below it, whatever the corner puts it at (extra widens both, e.g. by the window's count). Both ends
+    slower one below it, whatever the corner puts it at (extra widens both, e.g. by the search's count error). Both ends
     are locked cold and then held at every temperature. Returns the margin in volts and the lock levels."""
     if COLD not in curves:
         raise MeasureError("the curves hold no cold reading")
@@ -116,8 +158,9 @@ def main():
 
     # The worst lock point takes half a band spacing either side of the cold preset frequency. The search decides
     # on counts that can each be one off, which a second figure adds.
+    count = max(count_error(spacing, search_windows()) for spacing in (up, down))
     margin, locks = margin_of(curves, preset, loop.window, up, down)
-    counted, _ = margin_of(curves, preset, loop.window, up, down, COUNT)
+    counted, _ = margin_of(curves, preset, loop.window, up, down, count)
     cold_lock = lock_level(levels, curves[COLD][1], FTARGET)
     hot_lock = lock_level(levels, curves[HOT][1], FTARGET)
     drift = np.polyval(np.polyfit(levels, curves[HOT][1], 2), cold_lock) - FTARGET
@@ -129,6 +172,7 @@ def main():
         "margin_counted_mv": counted * 1e3,
         "band": band,
         "spacing_mhz": max(up, down) / 1e6,
+        "count_error_mhz": count / 1e6,
         "lock_cold_v": cold_lock,
         "lock_hot_v": hot_lock,
         "drift_mhz": drift / 1e6,

@@ -36,7 +36,8 @@ plan, by reading and arithmetic alone.
      - Longer count windows, a neighbour check, bands overlapping by about 40 %, vctrl window comparators.
      - ``vco`` bench rows band_overlap, band_coverage_low and band_coverage_high; the comparators in the ``cp``
        bench; logic bench cases ``cold_tt_mid``, ``cold_tt_edge``, ``cold_ss_mid``, ``cold_ss_edge`` (this case's
-       band table), ``cold_ff_mid`` and ``cold_ff_edge``, which keep the nearer band and lock in 10.3 to 10.5 us;
+       band table), ``cold_ff_mid``, ``cold_ff_edge`` and ``cold_tt_near``, which keep the nearer band and lock in
+       21.7 to 22.3 us;
        ``model`` bench row cold_start with the logic's own RTL
    * - R3
      - A loop pinned at a rail 7 to 20 MHz off passes a coarse frequency count, so lock asserts on a slipping clock.
@@ -160,7 +161,7 @@ Found while building
      - serious
      - The sequencer must hold preset for about 4 us, which the cold-start budget must carry.
      - ``cp`` bench figure ``cp.preset_c1_v``; seq holds preset for 4 us, and the ``model`` bench row cold_start
-       runs the logic's RTL (11.1, 10.3 and 11.3 us at tt, ss and ff, ``signoff sim`` while designing)
+       runs the logic's RTL (22.5, 22.0 and 21.9 us at tt, ss and ff, ``signoff sim`` while designing)
    * - B2
      - The pump's up and dn currents differ by 4 to 6 % at the window's ends (``cp.mismatch_pct`` at every
        corner), from the sources' output conductance with no headroom for cascodes.
@@ -619,9 +620,12 @@ the stock OpenROAD flow, every block's shortest bench was run at the crossings o
        the band it keeps can sit up to 19.5 MHz further from 5.0 GHz than half a band spacing. With that added,
        the warmed lock point leaves 5.1, -81.9 and -32.9 mV at tt, ss and ff.
      - serious
-     - None yet. A 2048-cycle neighbour window would bring ss to about 58 mV at about 11.5 us more cold start; the
-       search needs a finer count for its neighbour decision.
-     - ``warm`` row warm_search_margin (listed as unmet)
+     - Bits 3 to 1 are counted over 256 cycles. The last trial and its neighbour are counted over 1024 cycles
+       each, back to back, and the nearer band is chosen on their joint count, one count off at most over 2064
+       cycles. The band kept then lies at most 2.7 MHz beyond half a band spacing, and cold start grows by about
+       11.5 us (band search count note).
+     - ``warm`` row warm_search_margin: 156.6, 56.2 and 135.3 mV at tt, ss and ff, while designing; logic bench
+       case ``cold_tt_near``, where single 256-cycle counts kept the farther band
    * - F1
      - The flow's full-adder mapping left the calibration arithmetic 2.9 ns short of the 12.8 ns ctl_clk period at
        the slow corner after clock-tree synthesis.

@@ -41,7 +41,7 @@ Map
    * - 0x03
      - band
      - ro
-     - bits 3:0 band in use, bits 15:6 fb count of its last 256-cycle search window
+     - bits 3:0 band in use, bits 15:6 fb count of its 1024-cycle search window, divided by 4
    * - 0x04
      - delay
      - ro

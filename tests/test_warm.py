@@ -103,3 +103,82 @@ def test_margin_without_a_cold_curve_fails():
 def test_margin_with_a_negative_spacing_fails():
     with pytest.raises(MeasureError):
         warm.margin_of(curves(), 0.9, WINDOW, -60e6, 60e6)
+
+
+# SEARCH WINDOWS
+
+SEARCH = """module band_search #(
+  parameter int SETTLE = 8                // logic cycles after each band change
+) (
+  input logic clk
+);
+  localparam int COARSE_WINDOW = 256;     // bits 3 to 1
+  localparam int FINE_WINDOW   = 1024;    // bit 0 and the neighbour
+endmodule
+"""
+
+
+def test_search_windows_of_the_rtl():
+    assert warm.search_windows() == warm.Windows(coarse=256, fine=1024, settle=16)
+
+
+def test_search_windows_read_from_a_file(tmp_path):
+    path = tmp_path / "band_search.sv"
+    path.write_text(SEARCH.replace("1024", "2048").replace("= 8", "= 5"))
+    assert warm.search_windows(path) == warm.Windows(coarse=256, fine=2048, settle=10)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("localparam int FINE_WINDOW   = 1024;", ""),
+    ("FINE_WINDOW   = 1024", "FINE_WINDOW   = 4 * 256"),
+    ("parameter int SETTLE = 8", "parameter SETTLE = 8"),
+    ("COARSE_WINDOW = 256", "COARSE_WINDOW = 0"),
+    ("endmodule", "  localparam int FINE_WINDOW = 512;\nendmodule"),
+])
+def test_search_windows_missing_or_garbled_fail(tmp_path, old, new):
+    path = tmp_path / "band_search.sv"
+    path.write_text(SEARCH.replace(old, new))
+    with pytest.raises(MeasureError):
+        warm.search_windows(path)
+
+
+def test_search_windows_without_the_file_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        warm.search_windows(tmp_path / "band_search.sv")
+
+
+# COUNT ERROR
+
+def test_count_error_of_the_rtl_windows():
+    # two 1024-cycle windows and 16 cycles of settle counted as one: 2.70 MHz, where one 256-cycle count was 19.5
+    error = warm.count_error(60e6, warm.search_windows())
+    assert error == pytest.approx((5.0e9 + 16 * 30e6) / 2032)
+    assert error == pytest.approx(2.697e6, rel=1e-3)
+
+
+def test_count_error_without_settle_is_half_a_fine_count():
+    assert warm.count_error(60e6, warm.Windows(256, 1024, 0)) == pytest.approx(5.0e9 / 2048)
+
+
+def test_count_error_grows_with_the_settle_and_the_spacing():
+    windows = warm.Windows(256, 1024, 16)
+    assert warm.count_error(60e6, windows) > warm.count_error(60e6, windows._replace(settle=0))
+    assert warm.count_error(66e6, windows) > warm.count_error(52e6, windows)
+
+
+def test_count_error_of_a_short_first_window():
+    # a 128-cycle trial can be misjudged 39.1 MHz from 5.0 GHz, 13.1 MHz beyond half a 52 MHz spacing
+    assert warm.count_error(52e6, warm.Windows(128, 1024, 16)) == pytest.approx(5.0e9 / 128 - 26e6)
+
+
+def test_count_error_of_a_negative_spacing_fails():
+    with pytest.raises(MeasureError):
+        warm.count_error(-60e6, warm.Windows(256, 1024, 16))
+
+
+def test_margin_with_the_rtl_count_error():
+    # 60 MHz either side at 100 MHz/V: 0.15 V less 27 mV for the count, where a 256-cycle count took 195 mV
+    error = warm.count_error(60e6, warm.search_windows())
+    margin, _ = warm.margin_of(curves(), 0.9, WINDOW, 60e6, 60e6, extra=error)
+    assert margin == pytest.approx(0.15 - error / 100e6)
+    assert margin == pytest.approx(0.123, abs=1e-3)

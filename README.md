@@ -165,7 +165,9 @@ as the part warms, so the varactor ladder's lower half is p-well resistor in dee
 xhigh poly, and the taps rise with temperature. The `warm` bench searches the band at -40 C along the logic's own
 path and holds it at 27 and 125 C, with 5.0 GHz placed half a band spacing either side of the cold preset
 frequency. Row warm_drift_margin holds that lock point 50 mV inside the window. Row warm_search_margin adds the
-band search's one-count error on each 256-cycle count, and it is not met yet (listed in `signoff/pending`).
+band search's count error, which the bench derives from the windows in the RTL. The last trial and its neighbour are
+counted back to back over 1024 reference cycles each and chosen on their joint count, so the band kept lies at most
+about 2.7 MHz further from 5.0 GHz than half a band spacing.
 
 ## Logic flow
 
