@@ -148,6 +148,20 @@ v_mon_code6 mon_code6_drv 0 {0}
 r_mon_code6 mon_code6_drv mon_code6 1k
 v_mon_bypass mon_bypass_drv 0 {0}
 r_mon_bypass mon_bypass_drv mon_bypass 1k
+v_mon_zero mon_zero_drv 0 {0}
+r_mon_zero mon_zero_drv mon_zero 1k
+v_mon_trim0 mon_trim0_drv 0 {0}
+r_mon_trim0 mon_trim0_drv mon_trim0 1k
+v_mon_trim1 mon_trim1_drv 0 {0}
+r_mon_trim1 mon_trim1_drv mon_trim1 1k
+v_mon_trim2 mon_trim2_drv 0 {0}
+r_mon_trim2 mon_trim2_drv mon_trim2 1k
+v_mon_trim3 mon_trim3_drv 0 {0}
+r_mon_trim3 mon_trim3_drv mon_trim3 1k
+v_mon_trim4 mon_trim4_drv 0 {0}
+r_mon_trim4 mon_trim4_drv mon_trim4 1k
+v_mon_trim5 mon_trim5_drv 0 {0}
+r_mon_trim5 mon_trim5_drv mon_trim5 1k
 v_mon_rst mon_rst_drv 0 {vdd}
 r_mon_rst mon_rst_drv mon_rst 1k
 
@@ -157,8 +171,9 @@ xip ref iref en preset band0 band1 band2 band3 skew_i0 skew_i1 skew_i2 skew_i3 s
 + duty_i5 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_q5 duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4
 + duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4 duty_qb5 clk_i clk_q clk_ib clk_qb phase_slip
 + vc_low vc_high fb mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2
-+ mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_rst mon_count0 mon_count1 mon_count2 mon_count3
-+ mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdd 0 proquad
++ mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_zero mon_trim0 mon_trim1 mon_trim2 mon_trim3
++ mon_trim4 mon_trim5 mon_rst mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5
++ mon_count6 mon_over mon_sign mon_done mon_slow_div mon_fast_div vdd 0 proquad
 
 * LOADS
 xlane_i clk_i 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -173,6 +188,7 @@ c_mon_count4 mon_count4 0 5f
 c_mon_count5 mon_count5 0 5f
 c_mon_count6 mon_count6 0 5f
 c_mon_over mon_over 0 5f
+c_mon_sign mon_sign 0 5f
 c_mon_done mon_done 0 5f
 c_mon_slow_div mon_slow_div 0 5f
 c_mon_fast_div mon_fast_div 0 5f

@@ -38,6 +38,84 @@ def alters(case):
             else f"alter {source} dc = {value:.6g}" for source, value in case.items()]
 
 
+class Session:
+    """ngspice reading commands from a pipe, so that one transient can stop for the bench, have its sources
+    altered, and resume. Each send waits for an echoed mark and fails on ngspice's error messages."""
+
+    def __init__(self, folder, name, lines):
+        self.folder, self.name, self.marks = Path(folder), name, 0
+        (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.before = os.times()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+        except SimulationError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        returned = self.close()
+        if kind is None and returned:
+            raise SimulationError(f"ngspice exited with {returned} in the {self.name} run; see {self.name}.log")
+        return False
+
+    def send(self, *commands):
+        """Runs the commands and returns what ngspice printed for them."""
+        self.marks += 1
+        mark = f"session_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise SimulationError(f"ngspice ended in the {self.name} run; see {self.name}.log") from None
+        text = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            # ngspice can echo the command line behind its prompt, which also ends with the mark
+            if line.strip().endswith(mark) and not line.lstrip().startswith("ngspice"):
+                break
+            text.append(line)
+        else:
+            raise SimulationError(f"ngspice ended in the {self.name} run; see {self.name}.log")
+        self.log.flush()
+        found = FAILURE.search("".join(text))
+        if found:
+            raise SimulationError(f"the {self.name} run failed ({found.group(0).strip()}); see {self.name}.log")
+        return "".join(text)
+
+    def waves(self, output, probes):
+        """The probes from time 0 to where the transient stands, written to output in the run's folder."""
+        (self.folder / output).unlink(missing_ok=True)
+        self.send(f"wrdata {output} {' '.join(probes)}")
+        try:
+            return read_wrdata(self.folder / output)
+        except MeasureError as error:
+            raise SimulationError(f"ngspice run {self.name} wrote no usable waveform: {error}") from None
+
+    def close(self):
+        """Ends ngspice, logs its CPU time to runs.log and returns its exit code."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+            after = os.times()
+            with open(self.folder / "runs.log", "a") as log:
+                log.write(f"ngspice run {self.name}: {after.children_user - self.before.children_user:.1f} s CPU\n")
+        return self.process.returncode
+
+
 class Corner:
     def __init__(self, environ=os.environ):
         try:
@@ -78,6 +156,13 @@ class Corner:
             return [read_wrdata(self.folder / f"{name}_{number}.txt") for number in range(len(cases))]
         except MeasureError as error:
             raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None
+
+    def session(self, name, body, includes=()):
+        """An ngspice run of the deck that waits for commands (Session), set to one thread."""
+        lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{path}"' for path in includes]
+        lines += [body, ".options method=trap", ".end"]
+        return Session(self.folder, name, lines)
 
     def script(self, name, body, control, output=None, includes=()):
         """One ngspice run with the caller's own control lines; returns the waveforms that they wrdata into output

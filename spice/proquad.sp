@@ -6,8 +6,10 @@
 + duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4 duty_ib5 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4
 + duty_qb5
 + clk_i clk_q clk_ib clk_qb phase_slip vc_low vc_high fb
-+ mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass mon_rst
-+ mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5 mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa
++ mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6 mon_bypass
++ mon_zero mon_trim0 mon_trim1 mon_trim2 mon_trim3 mon_trim4 mon_trim5 mon_rst
++ mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5 mon_count6 mon_over mon_sign mon_done mon_slow_div mon_fast_div
++ vdda vssa
 
 xpll ref iref en preset band0 band1 band2 band3
 + skew_i0 skew_i1 skew_i2 skew_i3 skew_i4 skew_i5 skew_q0 skew_q1 skew_q2 skew_q3 skew_q4 skew_q5
@@ -19,11 +21,12 @@ xpll ref iref en preset band0 band1 band2 band3
 + clk_i clk_q clk_ib clk_qb phase_slip vc_low vc_high fb vdda vssa pll_top
 
 * SPACING MONITOR
-xtap clk_i clk_q clk_ib clk_qb mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_start mon_stop mon_vb vdda vssa mon_tap
+xtap clk_i clk_q clk_ib clk_qb mon_en mon_arm mon_sel0 mon_sel1 mon_pol mon_chop mon_start mon_stop vdda vssa mon_tap
 xdly mon_start mon_stop mon_code0 mon_code1 mon_code2 mon_code3 mon_code4 mon_code5 mon_code6 mon_start_late
 + mon_stop_late vdda vssa mon_dly
-xta mon_start_late mon_stop_late mon_arm mon_chop mon_bypass mon_vb mon_amp_start mon_amp_stop vdda vssa mon_ta
-xvro mon_amp_start mon_amp_stop mon_rst mon_chop mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5
+xta mon_start_late mon_stop_late mon_en mon_arm mon_chop mon_bypass mon_zero mon_trim0 mon_trim1 mon_trim2 mon_trim3
++ mon_trim4 mon_trim5 mon_amp_start mon_amp_stop vdda vssa mon_ta
+xvro mon_amp_start mon_amp_stop mon_rst mon_sign mon_count0 mon_count1 mon_count2 mon_count3 mon_count4 mon_count5
 + mon_count6 mon_over mon_done mon_slow_div mon_fast_div vdda vssa mon_vro
 
 * WIRE LOADS

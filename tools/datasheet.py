@@ -79,12 +79,15 @@ PORTS = {
     "mon_chop": "sign of the time difference at the amplifier's input exchanged",
     "mon_code": "monitor delay code, bit 6 the coarse bit",
     "mon_bypass": "time amplifier bypassed",
+    "mon_zero": "both amplifier inputs fed from the start line, for the offset null",
+    "mon_trim": "time amplifier offset trim, code 32 the middle",
     "mon_rst": "digitizer held in reset",
-    "mon_count": "conversion count, 64 for no time difference left",
-    "mon_over": "count saturated at 0 or 127",
-    "mon_done": "conversion ended",
-    "mon_slow_div": "slow ring divided by 64",
-    "mon_fast_div": "fast ring divided by 64",
+    "mon_count": "magnitude of the time difference in vernier steps",
+    "mon_over": "magnitude saturated at 127",
+    "mon_sign": "1 when the start edge came first after the amplifier",
+    "mon_done": "conversion ended inside the range",
+    "mon_slow_div": "slow ring divided by 16",
+    "mon_fast_div": "fast ring divided by 16",
     "vdda": "1.8 V supply",
     "vssa": "ground",
     "psel": "register port select",
@@ -99,7 +102,7 @@ PORTS = {
     "cal_fail": "a reading still over range after the last calibration pass, or no done from the monitor",
 }
 ANALOG_OUTPUTS = {"clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "fb", "mon_count",
-                  "mon_over", "mon_done", "mon_slow_div", "mon_fast_div"}
+                  "mon_over", "mon_sign", "mon_done", "mon_slow_div", "mon_fast_div"}
 SUPPLIES = {"vdda", "vssa"}
 DIRECTIONS = {"input": "in", "output": "out"}
 

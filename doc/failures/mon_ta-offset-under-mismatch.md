@@ -1,4 +1,4 @@
-# mon_ta: output offset under mismatch, open
+# mon_ta: output offset under mismatch
 
 The quad bench measures each mismatch sample's own amplifier. Its output time difference at zero input spanned -72 to +92 ps at tt, which is more than the vernier's input window takes, so most readings of those samples ended over range and the calibration's trims ran to their limits.
 
@@ -23,3 +23,6 @@ The offset follows the current mismatch of the discharge sources (2/0.3 um and 2
 | 10.7 times the area at 0.5 um, W/L doubled | gain 1.6 |
 
 The gain of this stage moves with the source current far more than the ratio of the two sources suggests, so larger sources alone do not hold it. The next attempt should keep the current and the discharge time fixed while the area grows, with lengths outside the kit's failing bins.
+
+## Fix
+The rebuilt amplifier runs its matched sources at full gate drive (their gates are the stage inputs), where 1 um2 of 0.5/0.5 um units matches to about 0.9 % against several % at the old bias, and it nulls what is left with a 6-bit trim after the chop exchange. Over the same 8 seeds the offset at the input before the null has a sigma of 1.7, 2.7 and 1.2 ps at tt, ss and ff (about 8, 13 and 6 ps at the output), the trim reaches 11 to 25 ps either side against 3.5 sigma of 4 to 9.5 ps, and the residue after the null is 0.9 ps or less.

@@ -8,3 +8,5 @@ arm was retimed at the first falling edge of the start line, about 1.5 ns after 
 
 ## Fix
 arm reaches the retiming flop through about 3 ns of RC (res_high_po and a MIM capacitor), so the first pair is taken after both have settled. The flops are still reset by arm itself.
+
+The rebuilt front end retimes arm without the RC. Its reference and bias settle within about 1 ns of en rising, so arm must rise at least 1 ns after en.

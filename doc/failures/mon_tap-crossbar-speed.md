@@ -8,3 +8,5 @@ The two series gates and their junctions could not pass the tap stages' pulses a
 
 ## Fix
 The crossbar is two levels of AOI22, which restore every edge. The same run now pairs the intended edges in both chop states (I to Q reads 87 and 94 ps, Ib to Qb 85 and 92 ps).
+
+The rebuilt front end has no AOI22 crossbar. Its multiplexers are pfet switches on the preamplifiers' differential outputs, ahead of one comparator per line.

@@ -8,3 +8,5 @@ The pairs of the unselected phases had their tails switched off, so their source
 
 ## Fix
 Every phase now has one tap stage with its own mirror load, and the crossbar is CMOS logic after the tap stages. A tap stage picks its edge by swapping its inputs with transmission gates, so no pair is ever left with a floating source. Idle current is now a few nA.
+
+The rebuilt front end has no tap stages of this kind. Every preamplifier keeps its tail current whatever the selection, and the multiplexers are pfet switches behind the crossing switches.

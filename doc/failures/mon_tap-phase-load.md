@@ -14,3 +14,5 @@ Each phase now enters mon_tap through its own buffer, a NAND2 with mon_en follow
 In the same testbench no phase edge now moves by more than 0.001 ps over the states of sel, pol and arm. Switching mon_en moves every edge by 0.2 ps or less, in the same direction for the four phases.
 
 The buffers add about 135 ps to both lines at tt. The pairing bench at tt then found one re-arm instant of 128 at which the start line fired 80 ps late, which we read as the arm retiming flop resolving slowly when arm lands at its clock edge.
+
+The rebuilt front end replaced these buffers with one differential preamplifier per phase, and its own bench times the lane load between en high and low (failure note "the input dividers load the lanes while the monitor runs").

@@ -8,3 +8,5 @@ The pair-select gates of comparator x were driven by a small inverter from pol, 
 
 ## Fix
 Both comparators' select gates now come from like 1/2 um buffers, comparator y's with their inputs tied to the rails. The remaining start-to-stop line offset is common to every reading and is taken up by the delay code.
+
+The rebuilt front end has no comparators x and y. Its start and stop comparators have fixed roles and take no select.

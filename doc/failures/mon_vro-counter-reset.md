@@ -8,3 +8,6 @@ In the ripple counter every stage above the first is clocked by the stage below,
 
 ## Fix
 Reset now also pulls the first latch node high and breaks its pull-down, so a stage released with its clock high keeps its reset state. The count now reads zero after reset and counts one per slow-ring period.
+
+## Now
+In the rebuilt mon_vro every counter stage is clocked by a node that rests low in reset, so reset pulls the output alone and no stage is released with its clock high.

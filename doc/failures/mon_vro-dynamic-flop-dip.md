@@ -8,3 +8,6 @@ The coincidence and count-enable flops were dynamic: on each clock edge the outp
 
 ## Fix
 Both flops are now static master-slave flops. The counter flops stay dynamic, with stage 2 stronger than stage 3 so that their outputs do not dip either. The digitizer then read 63 at zero time difference, 127 with over at +70 ps and 0 with over at -70 and -90 ps (tt, mon_vro alone).
+
+## Now
+The rebuilt mon_vro has no such latch. Its coincidence flops are TSPC flops whose output is low until a catch, and a clock edge never lifts a low output, so a dip cannot end a conversion.

@@ -13,3 +13,6 @@ The count-enable flop had a second fault of the same kind. The slow ring stops w
 - The count-enable flop's master is cleared by a 0.5 um nfet on mon_rst. done is low during reset, so the master and the reset pull-up now agree whatever the clock level.
 
 The operating point of the idle monitor then drew 39 nA at tt, 0.61 uA at ss and 8 nA at ff, and the monitor bench read an idle current of 0.030 uA at tt, 0.61 uA at ss and 0.006 uA at ff. The bench now reads the idle current with the phases held at a logic level. With the phases running, an ss transient of the idle monitor averaged about -2 uA, because charge from the lanes reaches the monitor's supply through the phase gates and comparator inputs, and that hides the leakage.
+
+## Now
+The rebuilt mon_vro has no count-enable flop. Every TSPC stage is reset on its output, and every stage's clock rests at the level that keeps its other nodes driven, so the idle operating point draws 0.015 uA at tt.

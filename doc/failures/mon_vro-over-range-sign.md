@@ -8,3 +8,6 @@ At +40 ps the lag between the rings, with the built-in lead, reached about 0.9 o
 
 ## Fix
 The vernier step is made smaller (trim gate 0.47 um against 0.42 um) and the lead shorter, so 127 counts take about 0.55 of a slow period and a +40 ps error saturates the counter well inside the window. A flop clocked by the delayed stop edge samples the start edge. When the stop edge comes first, over is raised and the counter is held clear, so a -40 ps error reads 0 with over high (tt run of mon_vro alone, start 40 ps after stop).
+
+## Now
+The rebuilt mon_vro takes the sign from an arbiter and converts the magnitude alone, so neither the lead nor the stop-edge flop described here remains (mon_vro-crossing-gates, mon_vro-full-wrap).

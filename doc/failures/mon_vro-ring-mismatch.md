@@ -22,3 +22,6 @@ The same eight seeds then gave:
 The step is positive in every sample. Its mean is 3.8 sigma at tt, 3.5 at ss and 4.4 at ff, so four sigma is met at ff only, and 127 mean steps fit in half a slow period at every corner (107 ps against 111 ps at ff). The sample with the largest step still exceeds half a period at every corner, so its lowest counts can wrap in the coincidence detector.
 
 This build is not in place. A tt run of the monitor bench with it missed 10 conversions (count0 between logic levels at the end), against 3 for the build with 10 um carry loads, though mon_tap had also changed between the two runs, so the larger rings need the counter's timing checked before they go in.
+
+## Now
+The rebuilt mon_vro's rings are 112/224 um at 0.25 um (mon_vro-ring-size gives the sizing and the fixed-seed figures).

@@ -8,3 +8,6 @@ The zero detector was a NOR4 with four 2 um series pull-ups on the count bits. B
 
 ## Fix
 The detector is two NOR2 gates and a NOR3 into a NAND3, which loads bit 0 with one small gate, and it gates the counter's clock directly. The same run ended at 0 with over high.
+
+## Now
+The rebuilt mon_vro counts up from zero and has no zero detector; full (count 127 with bit7) stops its count clock (mon_vro-full-wrap).
