@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CORNER ?= tt
 CONFIG := signoff/proquad.toml
 PYTHON ?= python3
@@ -5,14 +6,11 @@ PYTHON ?= python3
 .PHONY: loop test unit signoff plots bench model budget layout datasheet
 
 # LOOP BENCHES
-# Both benches run and print their figures. signoff sim also fails on a row that another bench must fill
-# (the model comparison), so success is a bench's own last figure, cpu_s, in what it printed.
+# Both benches in one signoff sim, whose status fails on any lock row or model_agreement missed or not measured
+# at the corner, and names it.
 loop: build/extracted/quad.merged.spice
 	@mkdir -p build
-	@status=0; for bench in loop loop10; do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) 2>&1 | tee build/make-$$bench-$(CORNER).log; \
-	  grep -q "cpu_s=" build/make-$$bench-$(CORNER).log || { echo "make loop: bench $$bench failed" >&2; status=1; }; \
-	done; exit $$status
+	signoff sim $(CONFIG) loop loop10 --corner $(CORNER) 2>&1 | tee build/make-loop-$(CORNER).log; exit $${PIPESTATUS[0]}
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -103,6 +103,7 @@ class Loop:
         self.largest = largest
         self.delays = {}
         self.first_fb = {}
+        self.states = {}
 
     # OSCILLATOR
 
@@ -186,7 +187,7 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
                 slots.append(slot)
         # A stop on a multiple of the step can stall one rounding unit short of it, so it is moved off the grid.
         stop = max(slot[-1][2] for slot in slots) + 1.3e-12
-        names = ["v(outp)", "v(outn)", *probes]
+        names = list(dict.fromkeys(["v(outp)", "v(outn)", *probes]))
         runs = self.corner.sweep(name, self.chain_deck(), names, (OSC_STEP, stop, self.largest), cases)
         found = {}
         for slot, waves in zip(slots, runs):
@@ -284,10 +285,10 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
         self.corner.note(f"band search ends on band {band} at {table[band] / 1e9:.5f} GHz")
         return band
 
-    def fit_oscillator(self, band, levels=None, hold=TABLE_HOLD):
+    def fit_oscillator(self, band, levels=None, hold=TABLE_HOLD, state=()):
         """f = f0 + kv1 (v - vmid) + kv2 (v - vmid)^2 through three held levels on the band (by default near both
-        ends of the window and at the preset), or a line (kv2 = 0) through two; the dividers' delay and the first
-        fb edge are read in the same runs.
+        ends of the window and at the preset), or a line (kv2 = 0) through two; the dividers' delay, the first
+        fb edge and the settled state of the nodes in state are read in the same runs.
 
         At the default hold the readings at tt and ff ran 0.4 to 1.8 MHz above those after 12 ns, with the gain
         within 0.3 % of theirs, and the dividers' delay, walked back from the first fb edge, 2 to 3 ps short of the
@@ -297,10 +298,13 @@ ikickq 0 icalb pulse(0 200u 0 20p 20p 100p 1)
         levels = [low + 0.05, mid, high - 0.05] if levels is None else list(levels)
         probes = ["v(fb)", "v(xtspc8.c3)", "v(xtspc8.c2)", "v(div1250)", "v(xdiv2.sp)", "v(xdiv2.sn)",
                   "v(ical)", "v(icalb)", "v(clkp)", "v(clkn)"]
+        probes += [f"v({node})" for node in state]
         freqs = self.oscillator_frequencies("tuning", [(band, level) for level in levels], probes, hold)
         for slot, waves in self.runs:
             (_, level, _), = slot
             self.first_fb[(band, level)] = waveform.crossings(waves["time"], waves["v(fb)"], self.vdd / 2, "rise")[0]
+            if state:
+                self.states[(band, level)] = settled_state(waves, "", state)
             frequency = freqs[levels.index(level)]
             self.delays[(band, level)] = divider_delay(waves["time"], waves, self.vdd, 1 / frequency)
             self.corner.note(f"dividers at vctrl {level:.3f} V: fb {self.delays[(band, level)] * 1e12:.1f} ps after "
@@ -429,28 +433,126 @@ def main():
 
 # TEN-CYCLE RUN
 
-SETTLE_CYCLES = 2        # reference cycles of the in-place settling before the reading
-IN_PLACE_HOLD = 22e-9    # the fit's hold, about the in-place settling with the first fb edge
+SETTLE_CYCLES = 3        # reference cycles of the whole IP in place before the step, the last two read
+TOP_SETTLE_CYCLES = 1    # the same for pll_top, which is read once over the last 32 cycles
+FIT_HOLD = 22e-9         # the fit's hold, about the in-place settling with the first fb edge
+FIT_REACH = 0.1          # the fit's levels either side of the estimated lock point
+BAND_OVERLAP = 0.4       # the bands' designed overlap, which relates a band step to the gain over the window
 IN_PLACE_PPM = 20        # in lock: the oscillator within this of 5.0 GHz in place
 DECIDE_PPM = 19.5        # the run's own test before it moves the reference, kept inside IN_PLACE_PPM
-KVCO_NOMINAL = 90e6      # only to place the fit's levels
 LEAD = 60e-12            # the reference placed this far ahead of the settled feedback edges
 TEN_MARGIN = 0.1         # of a reference period after the tenth edge, for its fb edge and the last count gate
 READ_SPAN = (RATIO + 1.5) / FTARGET  # the in-place reading starts this long before the stop
-TOP_PPM = 12             # pll_top's reading that needs no step, since the whole IP reads up to 6 ppm apart
-# Every Newton step on vctrl takes at least this share of the fit's gain. The loop, closed through the in-place
-# settling, pulls a reading that starts 80 to 430 ppm off part of the way back, so the slope of the first step from
-# pll_top's reading was 0.53 to 0.96 of the fit's gain in runs at tt, ss and ff. A steeper secant takes over.
-NEWTON_SLOPE = 0.7
-TOP_ATTEMPTS = 3         # pll_top reruns for a first fb edge away from the placed reference
-IP_ATTEMPTS = 6
+TOP_PPM = 15             # pll_top's reading that needs no step, since the whole IP reads a few ppm apart
+TOP_ATTEMPTS = 5         # pll_top runs, for Newton steps and first fb edges away from the placed reference
+IP_ATTEMPTS = 3
 PLACE_TOLERANCE = 100e-12   # first fb edge from the placed reference; a divider cycle is 800 ps
 IP = "xip.xpll."
 TOP = "xpll."
 
+# START STATE
+# The AC-coupled varactor gates, the bank's off plates and vcobuf's input bias settle over about 6 ns once the
+# tank swings, so a run started from the operating point drifts by 1000 ppm and more over its first reference
+# cycles. Every in-place run starts them, with the tank and its centre tap, from the state of a settled run.
+# Names are inside pll_top.
+STATE_NODES = (["outp", "outn", "ct"] + [f"xvco.g{tap}{side}" for tap in (1, 2, 3) for side in "pn"]
+               + [f"xvco.b{bit}{side}" for bit in range(4) for side in "pn"]
+               + [f"xvcobuf.{node}" for node in ("vbias", "gatep", "gaten", "tail")])
 
-def probes(prefix):
-    return ["v(ref)"] + [f"v({prefix}{node})" for node in ("fb", "outp", "outn", "vctrl")]
+
+def settled_state(waves, prefix, nodes=STATE_NODES):
+    """Each node at the tank's zero crossings over the last 32 cycles, the rising and falling ones averaged.
+
+    A coupled node keeps its charge through a cycle, so its value where the tank is at rest carries that charge
+    into a run that starts from .ic with the tank at rest. Means over the cycle do not: started from them, the
+    varactor gates fell 8 mV as the tank started, and the oscillator chain at a held vctrl read 216, 73 and 26 ppm
+    off its settled frequency over its first three reference cycles at tt, against 41, 15 and 7 ppm from the
+    values at the crossings."""
+    t = waves["time"]
+    tank = waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"]
+    rises = waveform.crossings(t, tank, 0.0, "rise")
+    if len(rises) < RATIO + 1:
+        raise SimulationError(f"{len(rises)} tank cycles, too few to read the settled state over 32")
+    rises = rises[-RATIO:]
+    falls = waveform.crossings(t, tank, 0.0, "fall")
+    falls = falls[falls > rises[0]][:RATIO]
+    if len(falls) < RATIO - 1:
+        raise SimulationError("the tank's falling crossings do not follow its rising ones")
+    instants = np.concatenate([rises, falls])
+    return {node: float(np.mean(np.interp(instants, t, waves[f"v({prefix}{node})"]))) for node in nodes}
+
+
+def cycle_mean(t, values, rises, start, cycles=5):
+    """values averaged over whole tank cycles from the first rising crossing after start. vctrl carries about
+    16 mV of ripple at twice the tank's frequency from the varactors' wells, so a sample says little."""
+    after = rises[rises >= start]
+    if len(after) <= cycles:
+        raise SimulationError(f"fewer than {cycles} tank cycles after {start * 1e9:.3f} ns")
+    begin, end = after[0], after[cycles]
+    keep = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[keep], [end]])
+    return float(np.trapezoid(np.interp(times, t, values), times) / (end - begin))
+
+
+def start_dip(waves, vdd, prefix, vctrl):
+    """How far vctrl fell from its initial condition as the tank started, over the nanosecond before the first
+    reference edge."""
+    t = waves["time"]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    rises = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    if len(ref) == 0:
+        raise SimulationError("the in-place run has no reference edge to read vctrl's start before")
+    return vctrl - cycle_mean(t, waves[f"v({prefix}vctrl)"], rises, ref[0] - 1.3e-9)
+
+
+def pump_offset(waves, vdd, prefix, icp, c2):
+    """The phase error (fb - ref) at which the pfd and pump give no net charge, from the step of vctrl on C2 at
+    each reference edge of an in-place run after the first, less its drift between edges.
+
+    Placed level with fb, the reference leaves the pump this offset's charge each cycle, 2 to 3 mV on C2 at tt,
+    so the oscillator in place climbs by tens of ppm a cycle."""
+    t = waves["time"]
+    vctrl = waves[f"v({prefix}vctrl)"]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    fb = waveform.crossings(t, waves[f"v({prefix}fb)"], vdd / 2, "rise")
+    rises = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    offsets = []
+    for edge in ref[1:]:
+        if edge + 1.6e-9 > t[-1]:
+            break
+        near = fb[np.abs(fb - edge) < TREF / 2]
+        if len(near) != 1:
+            raise SimulationError(f"{len(near)} feedback edges beside the reference edge at {edge * 1e9:.3f} ns")
+        earlier, before, after = (cycle_mean(t, vctrl, rises, start) for start in (edge - 2.6e-9, edge - 1.3e-9, edge + 0.4e-9))
+        step = (after - before) - (before - earlier) * 1.7 / 1.3
+        offsets.append(near[0] - edge - c2 * step / icp)
+    if not offsets:
+        raise SimulationError("the in-place run has no reference edge after its first to read the pump's offset at")
+    return float(np.mean(offsets))
+
+
+def state_between(states, vctrl):
+    """The settled state at vctrl, interpolated between the states read at two or more levels."""
+    levels = sorted(states)
+    return {node: float(np.interp(vctrl, levels, [states[level][node] for level in levels]))
+            for node in states[levels[0]]}
+
+
+def nominal_gain(table, band, window):
+    """The oscillator gain that the measured band step implies: the step between the band and its neighbour
+    across 5.0 GHz, over the share of a band that the next one does not overlap, across the vctrl window."""
+    neighbour = band + 1 if table[band] > FTARGET else band - 1
+    if neighbour not in table:
+        neighbour = band - 1 if neighbour == band + 1 else band + 1
+    if neighbour not in table:
+        raise SimulationError(f"the band search read neither neighbour of band {band}")
+    step = abs(table[neighbour] - table[band])
+    return step / (1 - BAND_OVERLAP) / (window[1] - window[0])
+
+
+def probes(prefix, state=False):
+    names = ["fb", "outp", "outn", "vctrl"] + (STATE_NODES if state else [])
+    return ["v(ref)"] + [f"v({prefix}{node})" for node in dict.fromkeys(names)]
 
 
 def reference(vdd, ref_first):
@@ -463,18 +565,25 @@ bref ref_drv 0 v = {vdd / 2}*(1 + tanh(45*sin({2 * np.pi * FREF:.10e}*(time - v(
 rref ref_drv ref 100"""
 
 
-def start_state(prefix, vctrl, vdd):
-    return f"""* START-UP NUDGES
+def start_state(prefix, vctrl, vdd, state, dip):
+    settled = " ".join(f"v({prefix}{node})={value:.5f}" for node, value in state.items())
+    return f"""* KLU solves these decks about an eighth faster than the default solver.
+.options klu
+
+* START-UP NUDGES
 * A noiseless simulation can rest at the balanced point of the tank and of the quad's latch pair.
 ikick 0 {prefix}outp pulse(0 5m 0 20p 20p 100p 1)
 ikickq 0 {prefix}icalb pulse(0 200u 0 20p 20p 100p 1)
 
 * vctrl and the filter preset; the pfd starts idle, with neither pump switch on
-.ic v({prefix}vctrl)={vctrl} v({prefix}xlf.nz)={vctrl} v({prefix}xpfd.up_bar)={vdd} v({prefix}xpfd.dn_bar)={vdd}
+* vctrl starts the tank's start-up dip above the filter's inner node, so the two meet as the tank swings.
+.ic v({prefix}vctrl)={vctrl + dip:.6f} v({prefix}xlf.nz)={vctrl:.6f} v({prefix}xpfd.up_bar)={vdd} v({prefix}xpfd.dn_bar)={vdd}
+* the tank and its coupled and bias nodes from a settled run
+.ic {settled}
 """
 
 
-def top_deck(loop, band, vctrl, ref_first):
+def top_deck(loop, band, vctrl, ref_first, state, dip=0.0):
     """pll_top alone, set up as in ip_deck, with the spacing monitor's taps on the converters' outputs as the
     whole IP has them (idle, their outputs on the same wires) and the lanes' loads."""
     vdd = loop.vdd
@@ -483,7 +592,7 @@ def top_deck(loop, band, vctrl, ref_first):
     loads = "\n".join(f"c_{node} {node} 0 5f" for node in ("phase_slip", "vc_low", "vc_high", "fb"))
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty,
              "clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "fb", "vdd", "0"]
-    tap = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol"]
+    tap = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"]
     return f"""vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg
@@ -496,34 +605,33 @@ riref vdd iref 10meg
 xpll {' '.join(ports)} pll_top
 
 * MONITOR TAPS
-xtap clk_i clk_q clk_ib clk_qb {' '.join(tap)} mon_start mon_stop mon_vb vdd 0 mon_tap
+xtap clk_i clk_q clk_ib clk_qb {' '.join(tap)} mon_start mon_stop vdd 0 mon_tap
 cw_start mon_start 0 10f
 cw_stop mon_stop 0 10f
 * the delay line's and amplifier's inputs, estimated
 c_start mon_start 0 5f
 c_stop mon_stop 0 5f
-c_vb mon_vb 0 20f
 * lane loads, 200 fF each
 {lanes}
 * logic inputs, estimated
 {loads}
 
-{start_state(TOP, vctrl, vdd)}"""
+{start_state(TOP, vctrl, vdd, state, dip)}"""
 
 
-def ip_deck(loop, band, vctrl, ref_first):
+def ip_deck(loop, band, vctrl, ref_first, state, dip=0.0):
     """The whole IP with vctrl and the filter preset by initial condition, the monitor idle, and a reference
     whose first rising edge is at the value of the source vrefdelay (movable while the run is stopped)."""
     vdd = loop.vdd
     skew, duty = trim_ports()
-    monitor_in = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(7)] + ["mon_bypass", "mon_rst"]
-    monitor_out = [f"mon_count{n}" for n in range(7)] + ["mon_over", "mon_done", "mon_slow_div", "mon_fast_div"]
+    monitor_in = ["mon_en", "mon_arm", "mon_sel0", "mon_sel1", "mon_pol", "mon_chop"] + [f"mon_code{n}" for n in range(7)] + ["mon_bypass", "mon_zero"] + [f"mon_trim{n}" for n in range(6)] + ["mon_rst"]
+    monitor_out = [f"mon_count{n}" for n in range(7)] + ["mon_over", "mon_sign", "mon_done", "mon_slow_div", "mon_fast_div"]
     loads = "\n".join(f"c_{node} {node} 0 5f" for node in monitor_out + ["phase_slip", "vc_low", "vc_high", "fb"])
     lanes = "\n".join(f"xlane_{p} clk_{p} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" for p in PHASES)
     ports = ["ref", "iref", "en", "preset", "band0", "band1", "band2", "band3", *skew, *duty, "clk_i", "clk_q", "clk_ib", "clk_qb",
              "phase_slip", "vc_low", "vc_high", "fb", *monitor_in, *monitor_out, "vdd", "0"]
     # monitor idle: disarmed, digitizer held in reset
-    idle = [0] * 14 + [1]
+    idle = [0] * (len(monitor_in) - 1) + [1]
     return f"""vsupply vdd 0 {vdd}
 iiref vdd iref 20u
 riref vdd iref 10meg
@@ -539,13 +647,15 @@ xip {' '.join(ports)} proquad
 * logic inputs, estimated
 {loads}
 
-{start_state(IP, vctrl, vdd)}"""
+{start_state(IP, vctrl, vdd, state, dip)}"""
 
 
-def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
-    """ngspice control lines for one attempt: settle in place, read the oscillator over its last 32 cycles, and
-    (with go_on) only when it is within DECIDE_PPM of 5.0 GHz move the reference LEAD ahead of the next feedback
-    edge and run ten reference cycles more.
+def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True, cycles=SETTLE_CYCLES):
+    """ngspice control lines for one attempt: settle in place for cycles reference cycles and read the oscillator
+    over its last 32 cycles. With go_on, the oscillator is also read over 32 cycles from each of the last two
+    reference edges, and only when both readings are within DECIDE_PPM of 5.0 GHz is the reference moved LEAD
+    ahead of the next feedback edge and the run resumed for ten reference cycles. Without go_on the run also
+    writes the state nodes, for the next run's start.
 
     With the reference held, the first fb edge would leave dn on and the pump would pull vctrl down, so the
     reference runs through the settling too, level with the feedback from ref_first, the first fb edge that the
@@ -554,7 +664,7 @@ def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
     fb = f"v({prefix}fb)"
     half = f"{vdd / 2:.4f}"
     lines = [f"let early = {ref_first - PLACE_TOLERANCE:.6e}", f"let late = {ref_first + PLACE_TOLERANCE:.6e}",
-             f"let settled = {ref_first + (SETTLE_CYCLES + 0.75) * TREF:.6e}",
+             f"let settled = {ref_first + (cycles + 0.75) * TREF:.6e}",
              f"stop when {fb} > {half}", "stop when time > $&late",
              f"tran {OSC_STEP:.3e} {200 * TREF:.4e} 0 {2 * OSC_STEP:.3e}",
              "delete all", "let now = time[length(time) - 1]", "let placed = 0",
@@ -576,8 +686,13 @@ def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
         "  print ppm",
     ]
     if go_on:
+        for name, edge in (("ppm_2", cycles - 2), ("ppm_1", cycles - 1)):
+            lines += [f"  meas tran {name}_a when tank=0 rise=1 td={ref_first + edge * TREF:.6e}",
+                      f"  meas tran {name}_b when tank=0 rise={RATIO + 1} td={ref_first + edge * TREF:.6e}",
+                      f"  let {name} = ({RATIO} / ({name}_b - {name}_a) / {FTARGET:.6e} - 1) * 1e6",
+                      f"  print {name}"]
         lines += [
-            f"  if abs(ppm) < {DECIDE_PPM}",
+            f"  if abs(ppm_1) < {DECIDE_PPM} & abs(ppm_2) < {DECIDE_PPM}",
             f"    let next = fb_last + {RATIO} / fosc",
             f"    if next - {LEAD:.4e} < now + 0.5n",
             f"      let next = next + {RATIO} / fosc",
@@ -589,8 +704,32 @@ def in_place_control(vdd, ref_first, output, prefix=IP, go_on=True):
             "    resume",
             "  end",
         ]
-    lines += ["end", f"wrdata {output} {' '.join(probes(prefix))}"]
+    lines += ["end", f"wrdata {output} {' '.join(probes(prefix, state=not go_on))}"]
     return lines
+
+
+def reading_vctrl(waves, vdd, prefix=IP, cycles=SETTLE_CYCLES):
+    """vctrl's mean over the 32 oscillator cycles that in_place_reading reads."""
+    t = waves["time"]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    rises = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    if len(ref) <= cycles:
+        raise SimulationError(f"the in-place run gave {len(ref)} reference edges")
+    return cycle_mean(t, waves[f"v({prefix}vctrl)"], rises, ref[cycles] + 0.75 * TREF - READ_SPAN, RATIO)
+
+
+def last_periods(waves, vdd, prefix=IP, cycles=SETTLE_CYCLES):
+    """The oscillator's error in ppm over the last two whole reference periods of an in-place run that stopped
+    without moving the reference, the earlier first."""
+    t = waves["time"]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    osc = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    if len(ref) <= cycles or cycles < 2:
+        raise SimulationError(f"the in-place run gave {len(ref)} reference edges")
+    try:
+        return cycle_ppm(osc, ref[cycles - 2:cycles + 1])
+    except waveform.MeasureError as error:
+        raise SimulationError(f"the oscillator in the last two reference periods cannot be read: {error}") from None
 
 
 def first_feedback(waves, vdd, prefix=IP):
@@ -602,7 +741,7 @@ def first_feedback(waves, vdd, prefix=IP):
     return fb[0]
 
 
-def in_place_reading(waves, vdd, prefix=IP):
+def in_place_reading(waves, vdd, prefix=IP, cycles=SETTLE_CYCLES):
     """The oscillator's frequency error in ppm over the last 32 cycles before the run stops to move the reference
     (a whole feedback period, so the dividers' pull on the tank averages out), the first feedback edge, and
     whether the run went on."""
@@ -610,9 +749,9 @@ def in_place_reading(waves, vdd, prefix=IP):
     fb = waveform.crossings(t, waves[f"v({prefix}fb)"], vdd / 2, "rise")
     ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
     tank = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
-    if len(fb) < 2 or len(ref) <= SETTLE_CYCLES:
+    if len(fb) < 2 or len(ref) <= cycles:
         raise SimulationError(f"the in-place run gave {len(fb)} feedback and {len(ref)} reference edges")
-    settled = ref[SETTLE_CYCLES] + 0.75 * TREF
+    settled = ref[cycles] + 0.75 * TREF
     read = tank[tank > settled - READ_SPAN]
     if len(read) < RATIO + 1:
         raise SimulationError("the oscillator has fewer than 32 edges before the in-place reading's end")
@@ -625,69 +764,100 @@ def ten(corner):
     vdd = corner.vdd
     band = loop.band_search()
 
-    # The fit is held as long as the in-place settling and read at the whole IP's step, so that its lock point
-    # lands near the IP's own, and its two levels sit either side of the table's estimate of that point. Their
-    # chord has the curve's slope at the estimate, and the Newton steps below take up the bow.
+    # The fit's two levels sit either side of the table's estimate of the lock point, so that their chord has the
+    # curve's slope there, and their runs give the state that the first in-place run starts from. The Newton steps
+    # below take up the bow and what the in-place deck adds.
     low, high = loop.window
-    guess = np.clip(vdd / 2 + (FTARGET - loop.table[band]) / KVCO_NOMINAL, low + 0.1, high - 0.1)
-    levels = [guess - 0.1, guess + 0.1]
-    fit = loop.fit_oscillator(band, levels, IN_PLACE_HOLD)
+    estimate = nominal_gain(loop.table, band, loop.window)
+    corner.note(f"nominal gain from the band step: {estimate / 1e6:.1f} MHz/V")
+    guess = np.clip(vdd / 2 + (FTARGET - loop.table[band]) / estimate, low + FIT_REACH, high - FIT_REACH)
+    levels = [guess - FIT_REACH, guess + FIT_REACH]
+    fit = loop.fit_oscillator(band, levels, FIT_HOLD, STATE_NODES)
     vctrl = loop.lock_vctrl(fit)
     gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
-    ref_first = float(np.interp(vctrl, levels, [loop.first_fb[(band, level)] for level in levels]))
+    fb_first = float(np.interp(vctrl, levels, [loop.first_fb[(band, level)] for level in levels]))
+    state = state_between({level: loop.states[(band, level)] for level in levels}, vctrl)
     includes = [ROOT / "spice/pll_top.sp", ROOT / "spice/proquad.sp"]
 
     # IN PLACE, PLL_TOP ALONE
-    # One reading of pll_top with the monitor's taps, at 0.55 to 0.8 of the whole IP's cost, gives the in-place
-    # offset from the fit's vctrl and the first Newton step.
+    # pll_top with the monitor's taps, at about 0.6 of the whole IP's cost, reads the oscillator in place, the
+    # start-up dip of vctrl and the pump's offset, and takes the Newton steps. It runs until a run started with
+    # the dip and offset of an earlier run reads within TOP_PPM, and its own settled state starts the next run.
+    pump = pump_and_filter(corner, vctrl)
+    dip, offset, known = 0.0, 0.0, False
+    last = None
     for attempt in range(TOP_ATTEMPTS):
         output = f"top_{attempt}.txt"
-        waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, ref_first),
-                                 in_place_control(vdd, ref_first, output, TOP, go_on=False), output, [includes[0]])
-        placed, ref_first = ref_first, first_feedback(waves, vdd, TOP)
-        if abs(ref_first - placed) <= PLACE_TOLERANCE:
+        placed = fb_first - offset
+        waves, _ = corner.script(f"top_{attempt}", top_deck(loop, band, vctrl, placed, state, dip),
+                                 in_place_control(vdd, placed, output, TOP, False, TOP_SETTLE_CYCLES), output,
+                                 [includes[0]])
+        expected, fb_first = fb_first, first_feedback(waves, vdd, TOP)
+        if abs(fb_first - expected) > PLACE_TOLERANCE:
+            # the same vctrl again, with the reference on the first edge that this run saw
+            corner.note(f"pll_top in place, attempt {attempt}: first fb edge {fb_first * 1e9:.4f} ns, "
+                        f"{(fb_first - expected) * 1e12:+.0f} ps from the placed reference")
+            continue
+        error_ppm, _, _ = in_place_reading(waves, vdd, TOP, TOP_SETTLE_CYCLES)
+        mean = reading_vctrl(waves, vdd, TOP, TOP_SETTLE_CYCLES)
+        compensated = known
+        state = settled_state(waves, TOP)
+        dip = start_dip(waves, vdd, TOP, vctrl + dip)
+        offset = pump_offset(waves, vdd, TOP, pump["icp"], pump["c2"])
+        known = True
+        corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {fb_first * 1e9:.4f} ns, "
+                    f"reads {error_ppm:+.1f} ppm at a mean vctrl of {mean:.5f} V; start-up dip {dip * 1e3:.2f} mV, "
+                    f"pump offset {offset * 1e12:+.2f} ps")
+        if compensated and abs(error_ppm) < TOP_PPM:
             break
-        # the same vctrl again, with the reference on the first edge that this run saw
-        corner.note(f"pll_top in place, attempt {attempt}: first fb edge {ref_first * 1e9:.4f} ns, "
-                    f"{(ref_first - placed) * 1e12:+.0f} ps from the placed reference")
+        # a run without the dip and offset reads the pump's climb as well, so no secant reaches back to it
+        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm) if compensated else None
     else:
-        raise SimulationError(f"pll_top's first fb edge missed the placed reference in {TOP_ATTEMPTS} attempts")
-    error_ppm, _, _ = in_place_reading(waves, vdd, TOP)
-    corner.note(f"pll_top in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
-                f"reads {error_ppm:+.1f} ppm")
+        if not known:
+            raise SimulationError(f"pll_top's first fb edge missed the placed reference in {TOP_ATTEMPTS} runs")
+        # the whole IP takes the last step and reads for itself
+        corner.note(f"pll_top did not read within {TOP_PPM} ppm in {TOP_ATTEMPTS} runs; the whole IP starts at {vctrl:.5f} V")
     top_attempts = attempt + 1
-    last = None
-    if abs(error_ppm) >= TOP_PPM:
-        vctrl, last = newton_step(vctrl, error_ppm, gain), (vctrl, error_ppm)
 
     # IN PLACE, WHOLE IP
-    # The whole IP must read within DECIDE_PPM itself, and that run goes on into the ten cycles with the
-    # reference moved. A miss takes the next Newton step here, and costs a quarter of a run that goes on.
+    # The whole IP starts from pll_top's settled state, dip and offset, and must read within DECIDE_PPM itself
+    # over both reference cycles before the move, and that run goes on into the ten cycles with the reference
+    # moved. A miss takes the next Newton step here, and costs a third of a run that goes on.
     for attempt in range(IP_ATTEMPTS):
         output = f"ten_{attempt}.txt"
-        waves, _ = corner.script(f"ten_{attempt}", ip_deck(loop, band, vctrl, ref_first),
-                                 in_place_control(vdd, ref_first, output), output, includes)
-        placed, ref_first = ref_first, first_feedback(waves, vdd)
-        if abs(ref_first - placed) > PLACE_TOLERANCE:
-            corner.note(f"in place, attempt {attempt}: first fb edge {ref_first * 1e9:.4f} ns, "
-                        f"{(ref_first - placed) * 1e12:+.0f} ps from the placed reference")
+        placed = fb_first - offset
+        waves, _ = corner.script(f"ten_{attempt}", ip_deck(loop, band, vctrl, placed, state, dip),
+                                 in_place_control(vdd, placed, output), output, includes)
+        expected, fb_first = fb_first, first_feedback(waves, vdd)
+        if abs(fb_first - expected) > PLACE_TOLERANCE:
+            corner.note(f"in place, attempt {attempt}: first fb edge {fb_first * 1e9:.4f} ns, "
+                        f"{(fb_first - expected) * 1e12:+.0f} ps from the placed reference")
             continue
         error_ppm, _, moved = in_place_reading(waves, vdd)
-        corner.note(f"in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {ref_first * 1e9:.4f} ns, "
-                    f"reads {error_ppm:+.1f} ppm")
+        mean = reading_vctrl(waves, vdd)
+        corner.note(f"in place, attempt {attempt}: vctrl {vctrl:.5f} V, first fb edge {fb_first * 1e9:.4f} ns, "
+                    f"reads {error_ppm:+.1f} ppm at a mean vctrl of {mean:.5f} V")
         if moved:
             break
-        vctrl, last = newton_step(vctrl, error_ppm, gain, last), (vctrl, error_ppm)
+        # Where the oscillator still climbs in place (about 27 ppm a cycle at ff), the step centres the two
+        # reference periods that the run tests.
+        periods = last_periods(waves, vdd)
+        corner.note(f"in place, attempt {attempt}: {periods[0]:+.1f} and {periods[1]:+.1f} ppm over the last two reference periods")
+        centre = float(np.mean(periods))
+        vctrl, last = newton_step(vctrl, centre, gain, last), (vctrl, centre)
     else:
         raise SimulationError(f"the whole IP did not read within {DECIDE_PPM} ppm of 5.0 GHz in place in {IP_ATTEMPTS} attempts")
-    if abs(error_ppm) > IN_PLACE_PPM:
-        raise SimulationError(f"the run moved the reference at {error_ppm:.1f} ppm in place")
+    before = ppm_before_step(waves, vdd)
+    if max(abs(reading) for reading in before) > IN_PLACE_PPM:
+        raise SimulationError(f"the run moved the reference at {before[1]:+.1f} and {before[0]:+.1f} ppm in place")
+    corner.note(f"oscillator in the two reference cycles before the step: {before[1]:+.1f} and {before[0]:+.1f} ppm")
 
     # the prediction takes the oscillator's own gain, from the fit at the start point
     gain = fit["kv1"] + 2 * fit["kv2"] * (vctrl - fit["vmid"])
     pump = pump_and_filter(corner, vctrl)
     figures = ten_figures(waves, vdd, {**pump, "kvco": gain})
-    figures.update({"in_place_error_ppm": error_ppm, "vctrl_start_v": vctrl, "top_attempts": top_attempts,
+    figures.update({"ppm_before_1": before[0], "ppm_before_2": before[1],
+                    "in_place_error_ppm": error_ppm, "vctrl_start_v": vctrl, "top_attempts": top_attempts,
                     "in_place_attempts": attempt + 1,
                     "band": band, "icp_ua": pump["icp"] * 1e6, "r1_kohm": pump["r1"] * 1e-3,
                     "c1_pf": pump["c1"] * 1e12, "c2_pf": pump["c2"] * 1e12})
@@ -695,11 +865,11 @@ def ten(corner):
 
 
 def newton_step(vctrl, error_ppm, gain, last=None):
-    """vctrl moved against an in-place reading in ppm, on NEWTON_SLOPE of the fit's gain in Hz/V.
+    """vctrl moved against an in-place reading in ppm, on the fit's gain in Hz/V.
 
     Where the previous reading, (vctrl, ppm), shows a steeper slope than that, the step takes the measured one,
     because at ff with the drawn quad the fit's gain was a third of the in-place slope and the steps diverged."""
-    slope = NEWTON_SLOPE * gain
+    slope = gain
     if last is not None and vctrl != last[0]:
         slope = max(slope, (error_ppm - last[1]) * 1e-6 * FTARGET / (vctrl - last[0]))
     return vctrl - error_ppm * 1e-6 * FTARGET / slope
@@ -814,6 +984,34 @@ def ten_figures(waves, vdd, params, cycles=10):
         "phase_predicted_end_ps": predicted[-1] * 1e12,
         "kvco_mhz_per_v": params["kvco"] / 1e6,
     }
+
+
+def cycle_ppm(osc, edges):
+    """The oscillator's error in ppm against 32 cycles a reference period over each interval between two
+    consecutive edges, from its rising edges counted with the fractions at both ends."""
+    readings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        cycles = waveform.cycles_between(osc, begin, end)
+        readings.append((cycles / ((end - begin) * FTARGET) - 1) * 1e6)
+    return readings
+
+
+def ppm_before_step(waves, vdd, cycles=10, prefix=IP):
+    """The oscillator's error in ppm over the last two whole reference periods before the reference moved, the
+    later one first. These show whether the run started in lock."""
+    t = waves["time"]
+    ref = waveform.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+    osc = waveform.crossings(t, waves[f"v({prefix}outp)"] - waves[f"v({prefix}outn)"], 0.0, "rise")
+    if len(ref) < cycles + 4:
+        raise SimulationError(f"{len(ref)} reference edges, so the two cycles before the step cannot be read")
+    before, step = ref[-(cycles + 4):-(cycles + 1)], ref[-(cycles + 1)]
+    if np.max(np.abs(np.diff(before) - TREF)) > 1e-12 or not 0.5 * TREF < step - before[-1] < 1.5 * TREF:
+        raise SimulationError(f"the reference edges before the step at {step * 1e9:.3f} ns are not one period apart")
+    try:
+        earlier, nearer = cycle_ppm(osc, before)
+    except waveform.MeasureError as error:
+        raise SimulationError(f"the oscillator in the two cycles before the step cannot be read: {error}") from None
+    return nearer, earlier
 
 
 if __name__ == "__main__":

@@ -364,6 +364,193 @@ def test_first_feedback_without_an_edge_fails():
         loop.first_feedback(waves, 1.8)
 
 
+# READINGS BEFORE THE STEP
+
+def stepped_waves(ppm, lead=60e-12, first=4.4e-9, after=10):
+    """Four reference edges one period apart from first, then the moved reference lead ahead of the fifth and
+    after more one period apart; the tank runs at ppm[k] off 5.0 GHz over the k-th interval between the edges
+    before the step (ppm[0] also before the first edge) and on time after the step."""
+    tref = loop.TREF
+    edges = list(first + tref * np.arange(4)) + [first + 4 * tref - lead + tref * k for k in range(after + 1)]
+    stop = edges[-1] + 0.4 * tref
+    t = np.arange(0, stop, 2e-12)
+    knots = [0.0, *edges, stop]
+    rates = [ppm[0], *ppm, *[0.0] * (len(knots) - len(ppm) - 2)]
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(knots) * loop.FTARGET * (1 + np.array(rates) * 1e-6))])
+    outp = 0.9 + 0.5 * np.sin(2 * np.pi * np.interp(t, knots, cycles))
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref = np.maximum(ref, clock(t, edge, 1.0) * (t < edge + tref / 2))
+    return {"time": t, "v(ref)": ref, "v(xip.xpll.outp)": outp, "v(xip.xpll.outn)": 1.8 - outp}
+
+
+def test_cycle_ppm_of_known_frequencies():
+    edges = 1e-9 + loop.TREF * np.arange(3)
+    t = np.arange(0, 4 * loop.TREF, 1e-12)
+    # 1200 ppm fast over the first period, 300 ppm slow over the second
+    knots = [0.0, edges[1], t[-1]]
+    cycles = np.interp(t, knots, [0.0, edges[1] * loop.FTARGET * 1.0012,
+                                  edges[1] * loop.FTARGET * 1.0012 + (t[-1] - edges[1]) * loop.FTARGET * 0.9997])
+    osc = loop.waveform.crossings(t, np.sin(2 * np.pi * cycles), 0.0, "rise")
+    # the oscillator cycle across the change is read as uniform, which costs up to a few ppm
+    assert loop.cycle_ppm(osc, edges) == pytest.approx([1200, -300], abs=3)
+
+
+def test_ppm_before_step_of_a_settling_oscillator():
+    # the two whole periods before the move, the later first, and neither the one before them nor the short one
+    nearer, earlier = loop.ppm_before_step(stepped_waves([1500.0, 300.0, -40.0, 700.0]), 1.8)
+    assert nearer == pytest.approx(-40, abs=3)
+    assert earlier == pytest.approx(300, abs=3)
+
+
+def test_ppm_before_step_in_lock():
+    nearer, earlier = loop.ppm_before_step(stepped_waves([80.0, -12.0, 6.0, 5.0]), 1.8)
+    assert nearer == pytest.approx(6, abs=0.5)
+    assert earlier == pytest.approx(-12, abs=0.5)
+
+
+def test_last_periods_of_a_run_that_stopped_in_place():
+    # settling three reference cycles, the last two climbing from +8 to +35 ppm
+    waves = stepped_waves([-56.0, 8.0, 35.0, 0.0], after=0)
+    assert loop.last_periods(waves, 1.8, cycles=3) == pytest.approx([8.0, 35.0], abs=3)
+
+
+def test_ppm_before_step_without_the_cycles_before_fails():
+    waves = stepped_waves([80.0, 12.0, 6.0, 5.0])
+    # the reference starts two edges before the step
+    waves["v(ref)"][waves["time"] < 4.4e-9 + 2.5 * loop.TREF] = 0.0
+    with pytest.raises(loop.SimulationError):
+        loop.ppm_before_step(waves, 1.8)
+
+
+def test_ppm_before_step_without_a_tank_fails():
+    waves = stepped_waves([80.0, 12.0, 6.0, 5.0])
+    waves["v(xip.xpll.outp)"] = np.full_like(waves["time"], 0.9)
+    waves["v(xip.xpll.outn)"] = np.full_like(waves["time"], 0.9)
+    with pytest.raises(loop.SimulationError):
+        loop.ppm_before_step(waves, 1.8)
+
+
+# START STATE
+
+def oscillating_state(prefix="xpll.", stop=12e-9):
+    # a coupled node follows the tank with a rectified offset: its mean is not its value at the crossings
+    t = np.arange(0, stop, 1e-12)
+    phase = 2 * np.pi * 5.01e9 * t
+    waves = {"time": t, f"v({prefix}outp)": 0.65 + 0.6 * np.sin(phase), f"v({prefix}outn)": 0.65 - 0.6 * np.sin(phase)}
+    for node in loop.STATE_NODES:
+        if node not in ("outp", "outn"):
+            waves[f"v({prefix}{node})"] = 1.2 + 0.4 * np.sin(phase) + 0.05 * np.cos(2 * phase)
+    return waves
+
+
+def test_settled_state_reads_each_node_where_the_tank_crosses():
+    state = loop.settled_state(oscillating_state(), "xpll.")
+    assert set(state) == set(loop.STATE_NODES)
+    # at the crossings sin is 0 and cos(2 phase) is 1; the cycle mean would read 1.2
+    assert state["xvco.g1p"] == pytest.approx(1.25, abs=1e-3)
+    assert state["outp"] == pytest.approx(0.65, abs=1e-3)
+
+
+def test_settled_state_of_a_short_run_fails():
+    with pytest.raises(loop.SimulationError):
+        loop.settled_state(oscillating_state(stop=5e-9), "xpll.")
+
+
+def test_settled_state_without_a_node_fails():
+    waves = oscillating_state()
+    del waves["v(xpll.xvcobuf.vbias)"]
+    with pytest.raises(KeyError):
+        loop.settled_state(waves, "xpll.")
+
+
+def test_state_between_two_levels():
+    states = {1.2: {"a": 0.60, "b": 1.0}, 1.0: {"a": 0.58, "b": 1.0}}
+    assert loop.state_between(states, 1.05) == pytest.approx({"a": 0.585, "b": 1.0})
+
+
+# START-UP DIP AND PUMP OFFSET
+
+ICP, C2 = 200e-6, 1.6e-12
+
+
+def pumped_waves(offset, errors, dip=0.0, drift=-0.15e6, first=5.0e-9, stop=17e-9):
+    """An in-place run at vctrl 1.15 V: vctrl falls dip as the tank starts and then drifts at drift V/s, carries
+    16 mV of ripple at twice the tank's frequency, and steps by icp (error - offset) / C2 at each reference edge,
+    fb arriving error after it."""
+    t = np.arange(0, stop, 2e-12)
+    rate = 5.0e9
+    tank = 0.6 * np.sin(2 * np.pi * rate * t)
+    edges = first + loop.TREF * np.arange(2)
+    vctrl = 1.15 - dip * np.clip(t / 1e-9, 0, 1) + drift * t + 0.008 * np.sin(4 * np.pi * rate * t)
+    fb = np.zeros_like(t)
+    for edge, error in zip(edges, errors):
+        vctrl += np.where(t > edge + 0.2e-9, ICP * (error - offset) / C2, 0.0)
+        fb = np.maximum(fb, clock(t, edge + error, 1.0) * (t < edge + error + loop.TREF / 2))
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref = np.maximum(ref, clock(t, edge, 1.0) * (t < edge + loop.TREF / 2))
+    return {"time": t, "v(ref)": ref, "v(xpll.fb)": fb, "v(xpll.vctrl)": vctrl,
+            "v(xpll.outp)": 0.65 + tank / 2, "v(xpll.outn)": 0.65 - tank / 2}
+
+
+def test_cycle_mean_averages_the_ripple_away():
+    waves = pumped_waves(0.0, [0.0, 0.0], drift=0.0)
+    rises = loop.waveform.crossings(waves["time"], waves["v(xpll.outp)"] - waves["v(xpll.outn)"], 0.0, "rise")
+    assert loop.cycle_mean(waves["time"], waves["v(xpll.vctrl)"], rises, 2e-9) == pytest.approx(1.15, abs=1e-5)
+
+
+def test_start_dip_of_a_known_fall():
+    waves = pumped_waves(0.0, [0.0, 0.0], dip=2.5e-3, drift=0.0)
+    assert loop.start_dip(waves, 1.8, "xpll.", 1.15) == pytest.approx(2.5e-3, abs=2e-5)
+    # a rise reads as a negative dip
+    waves = pumped_waves(0.0, [0.0, 0.0], dip=-3e-3, drift=0.0)
+    assert loop.start_dip(waves, 1.8, "xpll.", 1.15) == pytest.approx(-3e-3, abs=2e-5)
+
+
+def test_reading_vctrl_over_the_cycles_read():
+    # steps of 2.5 mV at 5.2 and 11.6 ns; the reading's 32 cycles from 9.5 ns hold 2.1 ns of the first alone
+    waves = pumped_waves(-20e-12, [0.0, 0.0], drift=0.0)
+    begin = 5.0e-9 + 1.75 * loop.TREF - loop.READ_SPAN
+    second = 5.0e-9 + loop.TREF + 0.2e-9
+    expected = 1.15 + 2.5e-3 + 2.5e-3 * (begin + 32 / 5e9 - second) / (32 / 5e9)
+    assert loop.reading_vctrl(waves, 1.8, "xpll.", 1) == pytest.approx(expected, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("offset, error", [(-25e-12, 1.7e-12), (-5e-12, -3e-12), (8e-12, 0.0)])
+def test_pump_offset_of_a_known_pump(offset, error):
+    waves = pumped_waves(offset, [0.0, error])
+    assert loop.pump_offset(waves, 1.8, "xpll.", ICP, C2) == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_pump_offset_without_a_second_edge_fails():
+    waves = pumped_waves(-25e-12, [0.0, 0.0], stop=10e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.pump_offset(waves, 1.8, "xpll.", ICP, C2)
+
+
+# NOMINAL GAIN
+
+BANDS_AT_PRESET = {8: 4.91519e9, 4: 5.15016e9, 6: 5.03163e9, 7: 4.97544e9}
+
+
+def test_nominal_gain_of_a_known_band_step():
+    # band 7 is slow, so its neighbour across 5.0 GHz is band 6: 56.19 MHz over 0.6 of a band and 0.95 V
+    assert loop.nominal_gain(BANDS_AT_PRESET, 7, (0.4, 1.35)) == pytest.approx(56.19e6 / 0.6 / 0.95, rel=1e-3)
+
+
+def test_nominal_gain_takes_the_neighbour_across_the_target():
+    # band 6 is fast, so band 7 is its neighbour; band 5 was not read
+    assert loop.nominal_gain(BANDS_AT_PRESET, 6, (0.4, 1.35)) == pytest.approx(56.19e6 / 0.6 / 0.95, rel=1e-3)
+    # band 8 is slow and band 7 beside it was read
+    assert loop.nominal_gain(BANDS_AT_PRESET, 8, (0.4, 1.35)) == pytest.approx(60.25e6 / 0.6 / 0.95, rel=1e-3)
+
+
+def test_nominal_gain_without_a_neighbour_fails():
+    with pytest.raises(loop.SimulationError):
+        loop.nominal_gain({4: 5.15e9, 8: 4.91e9}, 4, (0.4, 1.35))
+
+
 # LOCK POINT
 
 def test_lock_vctrl_of_a_line():
@@ -387,20 +574,20 @@ GAIN = 100e6
 
 
 def test_newton_step_of_a_known_reading():
-    # 70 ppm of 5 GHz is 350 kHz, 5 mV on 0.7 of 100 MHz/V
-    assert loop.newton_step(1.000, 70.0, GAIN) == pytest.approx(0.995)
+    # 100 ppm of 5 GHz is 500 kHz, 5 mV at 100 MHz/V
+    assert loop.newton_step(1.000, 100.0, GAIN) == pytest.approx(0.995)
 
 
 def test_newton_step_takes_a_steeper_measured_slope():
-    # the last step moved vctrl 5 mV and the reading 400 ppm, nearly six times 0.7 of the fit's gain
+    # the last step moved vctrl 5 mV and the reading 400 ppm, four times the fit's gain
     step = loop.newton_step(1.005, 320.0, GAIN, last=(1.000, -80.0))
     assert step == pytest.approx(1.005 - 320.0 / 400.0 * 0.005)
-    # a shallower measured slope leaves 0.7 of the fit's gain, 70 kHz a mV
-    assert loop.newton_step(1.005, -60.0, GAIN, last=(1.000, -80.0)) == pytest.approx(1.005 + 60.0 * 5e3 / 7e7)
+    # a shallower measured slope leaves the fit's gain, 100 kHz a mV
+    assert loop.newton_step(1.005, -60.0, GAIN, last=(1.000, -80.0)) == pytest.approx(1.005 + 60.0 * 5e3 / 1e8)
 
 
 def test_newton_step_moves_against_the_reading():
-    assert loop.newton_step(1.000, -35.0, GAIN) == pytest.approx(1.0025)
+    assert loop.newton_step(1.000, -50.0, GAIN) == pytest.approx(1.0025)
     assert loop.newton_step(1.000, 0.0, GAIN) == 1.000
 
 

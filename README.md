@@ -123,11 +123,12 @@ take hours. The settling run (`loop`) fits the behavioural oscillator to the IP'
 corner (vco, coil and vcobuf loaded by the quad, div2 and tspc8, biased by the bias cell), closes the loop through
 the transistor pfd, cp, lf and bias, and steps the phase by 0.25 ns from the preset band and vctrl. The loop model
 is run from the same state and step, and `loop.model_error_pct` is their largest gap as a share of the step. The
-ten-cycle run (`loop10`) settles the IP's own oscillator in place, with vctrl preset by initial condition, until it
-reads within 20 ppm of 5.0 GHz, then moves the reference 60 ps ahead of the settled feedback edges and runs ten
-reference cycles on transistors alone, monitor idle. It passes only where every reference period holds 32
-oscillator edges and the phase error shrinks by at least half of what the linear loop predicts from the measured
-pump current, filter and oscillator gain. Every figure is measured from the waveforms.
+ten-cycle run (`loop10`) settles the IP's own oscillator in place, with vctrl preset and the tank's coupled and bias
+nodes started from a settled run by initial condition, until it reads within 20 ppm of 5.0 GHz over each of the two
+reference cycles before the move (printed as `loop10.ppm_before_1` and `loop10.ppm_before_2`), then moves the
+reference 60 ps ahead of the settled feedback edges and runs ten reference cycles on transistors alone, monitor idle.
+It passes only where every reference period holds 32 oscillator edges and the phase error shrinks by at least half
+of what the linear loop predicts from the measured pump current, filter and oscillator gain. Every figure is measured from the waveforms.
 
 In the CI run of the results table (2026-12-21 03:12 UTC), the ten-cycle run's phase error went from 60 ps to 34.7, 47.6 and 30.9 ps at tt, ss and ff against a linear prediction of 36.1, 36.1 and 34.4 ps, with 32 oscillator edges in every reference period, after the whole IP read -6.7, -14.0 and +11.0 ppm in place. At ss the shrink was 0.52 of the prediction, close to the bench's bound of one half, because the oscillator in place was still drifting when the ten cycles began. After fb was brought out of the analog top, `signoff sim signoff/proquad.toml loop10 --corner ss` read 0.54. The settling run ended 5.4, 5.0 and 6.7 ps from the reference. That CI run spent about 226 CPU minutes, over the 180 that CI aims at (listed in `signoff/pending`), and took 49 minutes on 8 cores.
 

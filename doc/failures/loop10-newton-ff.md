@@ -23,3 +23,8 @@ A run whose first feedback edge lies more than 100 ps from the placed reference 
 the reference on that edge, and takes no Newton step. `signoff sim signoff/proquad.toml loop10 --corner ss` then read
 172, -2475 (misplaced), +20.3 and -3.1 ppm, and the ten cycles passed: 32 edges in every period, 60 ps to 38.3 ps
 against a prediction of 39.6 ps.
+
+## Since the start changed
+The in-place runs now start from a settled state with vctrl's start-up dip and the pump's offset taken out (failure
+note "loop10: oscillator still settling when the reference moved"). A step takes the fit's gain, or a steeper secant
+between runs that both started with the dip and offset, and pll_top has five runs before the whole IP takes over.
