@@ -6,30 +6,33 @@ module mon_sample (
 `include "mon_ports.svh"
 );
 
-  localparam int  FORMAT    = 7781;     // first and last number of a tables file
-  localparam int  CODES_MAX = 16;
-  localparam int  AMP_MAX   = 24;
-  localparam real LINES     = 1200.0;   // arm to the amplified edges, ps
+  localparam int  FORMAT     = 7783;    // first and last number of a tables file
+  localparam int  CODES_MAX  = 16;
+  localparam int  AMP_MAX    = 24;
+  localparam int  FULL_SCALE = 127;
+  localparam real LINES      = 1200.0;  // arm to the amplified edges, ps
 
   // TABLES
   // Every time is in ps. A selection is pol * 4 + sel.
   real period;
   real rise_mid [8][4];                 // edges at code 32 under each selection's tap load
   real fall_mid [8][4];
-  bit  answers [8];                     // both lines rose in the quad run
-  real start_tap [8];                   // phase edge to start line
-  real stop_tap [8];
+  bit  answers [8][2];                  // both lines rose in the quad run, by chop state
+  real start_tap [8][2];                // phase edge to start line
+  real stop_tap [8][2];
   int  codes;
   real trim_code [CODES_MAX];
+  int  dead [2][2];                     // skew, duty: the nearest codes below and above 32 that stop the quad
   real shift [4][4][CODES_MAX];         // skew rise, skew fall, duty rise, duty fall; phase; code
   int  fine_points;
   real fine_code [CODES_MAX];
   real fine_delay [CODES_MAX];          // against the fine code, less the delay at code 0
   real delay_zero, delay_coarse, delay_scale;
-  int  amp_points [4];                  // bypass * 2 + chop
+  int  amp_points [4];                  // bypass * 2 + chop, at the nulled offset trim
   real amp_in [4][AMP_MAX];
-  real amp_out [4][AMP_MAX];
-  real slow_period, fast_period, lead;
+  real amp_out [4][AMP_MAX];            // out2 less out1
+  real slow_period, fast_period;
+  real lead [2];                        // by the arbiter's sign
   real noise;                           // rms at the amplifier's input, one conversion
   int unsigned seed;
 
@@ -60,13 +63,16 @@ module mon_sample (
         rise_mid[s][p] = number(file);
         fall_mid[s][p] = number(file);
       end
-    for (int s = 0; s < 8; s++) begin
-      answers[s]   = number(file) != 0.0;
-      start_tap[s] = number(file);
-      stop_tap[s]  = number(file);
-    end
+    for (int s = 0; s < 8; s++)
+      for (int c = 0; c < 2; c++) begin
+        answers[s][c]   = number(file) != 0.0;
+        start_tap[s][c] = number(file);
+        stop_tap[s][c]  = number(file);
+      end
     codes = count_of(file, CODES_MAX);
     for (int k = 0; k < codes; k++) trim_code[k] = number(file);
+    for (int t = 0; t < 2; t++)
+      for (int side = 0; side < 2; side++) dead[t][side] = int'(number(file));
     for (int kind = 0; kind < 4; kind++)
       for (int p = 0; p < 4; p++)
         for (int k = 0; k < codes; k++) shift[kind][p][k] = number(file);
@@ -83,7 +89,8 @@ module mon_sample (
     end
     slow_period = number(file);
     fast_period = number(file);
-    lead        = number(file);
+    lead[0]     = number(file);
+    lead[1]     = number(file);
     noise       = number(file);
     seed        = int'(number(file));
     if (number(file) != real'(FORMAT)) $fatal(1, "mon_sample: %s does not end where expected", path);
@@ -116,6 +123,11 @@ module mon_sample (
     return int'(shifted[5:0]);
   endfunction
 
+  function automatic bit stopped(int p);
+    return code_of(skew, p) <= dead[0][0] || code_of(skew, p) >= dead[0][1]
+        || code_of(duty, p) <= dead[1][0] || code_of(duty, p) >= dead[1][1];
+  endfunction
+
   function automatic real edge_time(int s, int p, bit fall);
     real base;
     base = fall ? fall_mid[s][p] : rise_mid[s][p];
@@ -132,8 +144,8 @@ module mon_sample (
     return c[6] ? delay_zero + delay_coarse + delay_scale * fine : delay_zero + fine;
   endfunction
 
-  // Stop line less start line after the delay, at the present trim codes.
-  function automatic real amplifier_input(int k, bit fall, logic [6:0] c);
+  // Stop line less start line after the delay, at the present trim codes, in one chop state.
+  function automatic real amplifier_input(int k, bit fall, bit c, logic [6:0] d);
     int  s, next;
     real wrap, start, stop;
     s    = (fall ? 4 : 0) + k;
@@ -146,7 +158,7 @@ module mon_sample (
       start = edge_time(s, k, 1'b0);
       stop  = edge_time(s, next, 1'b0) + wrap;
     end
-    return stop - start + stop_tap[s] - start_tap[s] - delay(c);
+    return stop - start + stop_tap[s][c] - start_tap[s][c] - delay(d);
   endfunction
 
   // NOISE
@@ -163,13 +175,38 @@ module mon_sample (
     return radius * $cos(6.283185307179586 * uniform());
   endfunction
 
+  // DIGITIZER
+  // The arbiter's sign is 1 when the start side leaves the amplifier first. The slow ring starts on the
+  // earlier edge and the fast ring on the later one, behind it by the difference and that sign's lead,
+  // and each slow period until the fast ring catches up counts one. A fast ring that mismatch leaves no
+  // faster never catches up, so the magnitude saturates with over.
+  function automatic int magnitude_of(real difference, bit sign);
+    real behind;
+    behind = (difference < 0.0 ? -difference : difference) + lead[sign];
+    if (behind <= 0.0) return 0;
+    if (slow_period <= fast_period) return FULL_SCALE + 1;
+    if (behind / (slow_period - fast_period) > real'(FULL_SCALE)) return FULL_SCALE + 1;
+    return $rtoi($ceil(behind / (slow_period - fast_period)));
+  endfunction
+
+  // READING FOR SPACING_CAL
+  // spacing_cal still takes one 7-bit count that rises with the interval, 64 at a zero difference, and
+  // sees done at the end of every conversion, over-range included. The digitizer's sign and magnitude are
+  // put into that form here alone, and this conversion stands until the calibration logic reads sign and
+  // magnitude itself. A signed count outside 0 to 127 reads as over-range with its sign.
+  function automatic logic [7:0] offset_count(bit sign, int magnitude, bit saturated);
+    int value;
+    value = sign ? 64 + magnitude : 64 - magnitude;
+    if (saturated || value > FULL_SCALE || value < 0) return sign ? {1'b1, 7'd127} : {1'b1, 7'd0};
+    return {1'b0, 7'(value)};
+  endfunction
+
   // CONVERSION
-  // The fast ring starts the lead after the start edge and the slow ring on the stop edge. Each slow
-  // period takes one from 127 until the fast ring catches up; a fast ring that starts first ends at once,
-  // and one that mismatch leaves no faster than the slow ring runs the count down to 0. A selection whose
-  // lines never rose in the quad run never ends, so the logic times out.
-  real  input_difference, output_difference, behind, finish;
-  int   value;
+  // A selection whose lines never rose in the quad run in this chop state, or whose phases the trim codes
+  // stop, never ends, so the logic times out.
+  real  input_difference, output_difference, finish;
+  int   magnitude;
+  bit   sign, saturated;
   logic pending;
 
   initial begin
@@ -184,34 +221,33 @@ module mon_sample (
   end
 
   always @(posedge arm) if (en && !rst) begin
-    input_difference  = amplifier_input(int'(sel), pol, code) + noise * gaussian();
+    input_difference  = amplifier_input(int'(sel), pol, chop, code) + noise * gaussian();
     output_difference = amplifier(2 * int'(bypass) + int'(chop), input_difference);
-    behind = lead - output_difference;
-    if (behind < 0.0)                     value = 128;
-    else if (slow_period <= fast_period) value = -1;
-    else                                  value = 127 - $rtoi($floor(behind / (slow_period - fast_period)));
-    finish  = LINES + slow_period * ((value > 127) ? 0.0 : real'(128 - ((value < 0) ? 0 : value)));
-    pending = answers[(pol ? 4 : 0) + int'(sel)];
+    sign      = output_difference > 0.0;
+    magnitude = magnitude_of(output_difference, sign);
+    saturated = magnitude > FULL_SCALE;
+    if (saturated) magnitude = FULL_SCALE;
+    finish  = LINES + slow_period * real'(magnitude + 1);
+    pending = answers[(pol ? 4 : 0) + int'(sel)][chop] && !stopped(int'(sel)) && !stopped((int'(sel) + 1) % 4);
     fork begin
       #(finish);
       if (pending && en && !rst) begin
-        count = (value > 127) ? 7'd127 : (value < 0 ? 7'd0 : 7'(value));
-        over  = value > 127 || value < 0;
-        done  = 1'b1;
+        {over, count} = offset_count(sign, magnitude, saturated);
+        done = 1'b1;
       end
     end join_none
   end
 
   // RING TAPS
-  // Divide-by-16 of the slow ring at chop 0 and of the fast ring at chop 1, while armed.
+  // Divide-by-16 of each ring while armed.
   always begin
     #(8.0 * slow_period);
-    if (arm && en && !rst && !chop) slow_div = ~slow_div;
+    if (arm && en && !rst) slow_div = ~slow_div;
   end
 
   always begin
     #(8.0 * fast_period);
-    if (arm && en && !rst && chop) fast_div = ~fast_div;
+    if (arm && en && !rst) fast_div = ~fast_div;
   end
 
 endmodule

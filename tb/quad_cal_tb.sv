@@ -90,7 +90,8 @@ module quad_cal_tb;
     // noise-free amplifier inputs at the reached codes, for the bench's own check of this model
     for (int fall = 0; fall < 2; fall++)
       for (int k = 0; k < 4; k++)
-        $display("input %0d %0d %.6f", k, fall, u_monitor.amplifier_input(k, fall[0], delay_code));
+        for (int c = 0; c < 2; c++)
+          $display("input %0d %0d %0d %.6f", k, fall, c, u_monitor.amplifier_input(k, fall[0], c[0], delay_code));
     $display("end of calibration");
     $finish;
   end
