@@ -689,6 +689,375 @@ the stock OpenROAD flow, every block's shortest bench was run at the crossings o
        cycles at 0.833 us, with the oscillator still 112.5 ppm off, and tracked the settling run within 12 ps.
      - ``make whole-ip``, run once at tt (7341 CPU s)
 
+The monitor's third build
+-------------------------
+
+The second build missed every reading row (E1 to E5), so the monitor was designed again to the error budget of
+the plan's monitor requirements (K1 to K8). Each part was built and proven alone over the 8 fixed-seed mismatch
+samples at tt, ss and ff before the parts were joined, in three benches of one script
+(``benches/monitor_parts.py``): ``monitor_front`` runs mon_tap, ``monitor_amplifier`` runs mon_dly with mon_ta, and
+``monitor_digitizer`` runs mon_vro, each with its own loads. The part designs were written first, with their Pelgrom
+arithmetic, and then built. A reviewer who had only the specification and the part designs (as they stood part way
+through the build) broke them by reading and arithmetic; its cases are X1 to X19 below.
+
+Front end
+~~~~~~~~~
+
+Each lane reaches its own preamplifier through a compensated attenuator of a fifth (24 and 6 kOhm of
+res_high_po_1p41 with 40 and 60 fF of MIM), against a reference made from the same resistor lengths at four times
+the width. The attenuator keeps the pair's common source nearly still, so rising and falling lane edges leave the
+preamplifier through like differential transitions. The preamplifier is an nfet_01v8_lvt pair of 32/0.5 um with
+400 Ohm res_high_po loads at 1.25 mA, and a 20 fF capacitor from the phase gate to the common source returns the
+charge that the common source takes as it follows the gate. Behind each preamplifier a differential crossing switch
+per line (the start pair swapped by chop, the stop pair by pol XOR chop) feeds two differential 4:1 multiplexers of
+8 um pfets, so every preamplifier sees one multiplexer load whatever the selection. One comparator on each line
+(two resistor-loaded lvt stages and a mirror-loaded stage), one inversion set by chop behind each comparator, and
+three flip-flops that retime arm on the start phase's falling edge complete the cell. With en low every switch is
+open and every bias is off, so the lanes keep the same capacitive load and the cell draws leakage only.
+
+The first attempt drove the pair from a divider of a half against a three-quarter tap. Its common source followed
+the higher input, rising fast through the phase device on a rising lane edge and falling only at the tail current on
+a falling one, so the falling edge came 20 to 23 ps after the rising one at tt and up to 74 ps at ss, three ss
+samples of eight lost start edges, and at ss, -40 C no start edge came at all. The attenuator of the second attempt
+cut the systematic rise-against-fall part to 0.6 to 2.1 ps and loses no edge at any corner, but it multiplies the
+pair's offset by five, so the phase-specific and rise-against-fall rows still miss (failure notes
+``mon_tap-attenuator-offset`` and ``mon_tap-input-chop``).
+
+Delay and time amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+mon_dly passes each line through four inverters. The start line's second node carries a bank of 0.42/0.15 um nfet
+switch and capacitor units, binary in the fine code and 56 units for the coarse bit, and the stop line carries the
+bank's switch junctions as one device held off, so both lines reach mon_ta with like edges. The delay spans 54 ps at
+code 0 to 187 ps at code 127 at ss and 41 to 128 ps at ff, a quarter interval plus 20 ps of path offsets either
+side, in steps of 0.76 to 1.11 ps.
+
+mon_ta is dynamic. Each input passes a precharged selection gate (chop exchanges the inputs, and zero feeds both
+sides from the start line), and each of two stages has a ramp node precharged by arm, a MIM capacitor, small and
+boost current sources of one 0.5/0.5 um nfet unit driven at full gate drive, and a gate of both inputs that ends
+both boosts together. The earlier ramp is boosted for exactly the input difference longer, so the stage gain is a
+ratio of like devices (1 + boost/small, 2.25 and 2.1 measured) and the gain is 4.7 to 4.9. The 6-bit offset trim is
+a bank of 0.42/0.15 um units on the second stage's side-1 ramp, after the exchange, so it acts alike in both chop
+states. bypass holds the boost off for a gain of 1. Nothing conducts between conversions.
+
+Digitizer
+~~~~~~~~~
+
+Each edge enters a NAND2 with the reset, and a cross-coupled NOR2 pair decides the sign. Both edges then wait about
+300 ps in three inverters while the arbiter settles, and pass gates set by the sign send the earlier edge to the slow
+ring and the later one to the fast ring; gates of both edges in this place compressed small intervals by about
+three. The rings are three stages of 112/224 um at 0.25 um, with an extra 8.7 um gate on the slow ring's first node
+that sets the step (1.21, 1.47 and 1.01 ps at tt, ss and ff). Ring-only runs over the 8 seeds gave the step's
+mismatch as about 1.6 % um of the period over the square root of one ring's gate area for every size tried, so four
+sigma took 336 um2 of gate per ring. The first toggle of each ring divider holds its ring's edge count modulo 2, and
+two TSPC flops clocked by the fast toggle end the conversion on the first fast edge that finds the slow count
+unchanged, which tells lead from lag over a whole slow period. Eight TSPC toggles count slow periods, with an eighth
+bit that tells a full count from reset, and the count stops at 127 with over raised.
+
+Parts over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The figures below are the worst sample of 8 at each corner, from ``signoff sim`` of each part bench while designing
+(2026-12-21, each part run alone with the other two parts left out). The CI run's figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - monitor_front_phase_specific
+     - 0.5 ps
+     - 3.02
+     - 6.99
+     - 1.98
+   * - monitor_front_rise_fall_spread
+     - 1 ps
+     - 5.96
+     - 13.2
+     - 3.80
+   * - monitor_front_rise_fall_common
+     - 1 ps
+     - 2.07
+     - 3.96
+     - 2.01
+   * - monitor_front_load_change
+     - 0.2 ps
+     - 0.028
+     - 0.054
+     - 0.023
+   * - amp_residue
+     - 1.5 ps
+     - 0.51
+     - 0.90
+     - 0.30
+   * - amp_trim_step
+     - 1.5 ps
+     - 0.57
+     - 0.91
+     - 0.38
+   * - amp_trim_reach (sigma of offset over reach)
+     - 0.286
+     - 0.102
+     - 0.104
+     - 0.103
+   * - amp_gain (lowest)
+     - 4.5 to 5.5
+     - 4.70
+     - 4.77
+     - 4.72
+   * - amp_gain_linearity
+     - 0.10
+     - 0.074
+     - 0.049
+     - 0.074
+   * - amp_latency
+     - 1 ns
+     - 0.639
+     - 0.959
+     - 0.429
+   * - dly_step, dly_covers
+     - 0.25 to 1.5 ps, 1
+     - 0.93 to 0.96, 1
+     - 1.08 to 1.11, 1
+     - 0.76 to 0.79, 1
+   * - digitizer_over_positive, digitizer_over_negative
+     - 1
+     - 1, 1
+     - 0, 0 (3 and 4 samples of 8)
+     - 1, 1
+   * - digitizer_step_mismatch (sigma of step deviation)
+     - 0.25
+     - 0.198
+     - 0.183
+     - 0.235
+   * - digitizer_lsb (mean)
+     - 0.2 to 0.3 ps
+     - 0.244
+     - 0.294
+     - 0.213
+   * - digitizer_conversion_time
+     - 100 ns
+     - 41.9
+     - 51.8
+     - 33.7
+   * - digitizer_missed
+     - 0
+     - 0
+     - 0
+     - 0
+
+The front end holds its lane-load row and gives every edge at every corner, ss at -40 C included, but its
+phase-specific and rise-against-fall rows miss by the preamplifier pair's offset, which the attenuator refers to the
+lane five times larger. The amplifier and delay meet every row. The digitizer meets every row at tt and ff. At ss the
+step's spread over the samples (0.27 ps sigma at a mean of 1.47 ps) carries full scale past the 200 ps that
+plus and minus 40 ps give at its input. A count pulse cut short by a late end decision at ss was mended (X4). Run the same way on the second
+build's mon_vro, the digitizer bench read 3 sign errors in every sample, over_pos and over_neg 0 in every sample and
+a negative step in 4 samples of 8 at every corner, so its rows fail the design that E4 and E5 describe.
+
+Review of the third build
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - X1
+     - At ss the slow ring starts about 15 ps (3.1 ps at the amplifier's input) after the fast one. Before the null
+       both chop states sit on the amplifier's offset and (r0 - r1)/2 cancels the late start, but after the null
+       they straddle zero, the late start comes off every magnitude, and a 2 ps error reads 0.
+     - serious
+     - None yet: the two rings' start paths are not matched, so the zero moves with the corner (-2.5 ps reads 1 to 11 and +1.2 ps reads 0 to 7 at ss).
+     - ``monitor`` figures ``monitor.read_error_ps`` and the duty figures; ``monitor_digitizer`` conversions at
+       +1.2 and -2.5 ps
+   * - X2
+     - A duty error shared by all four phases (every high time 194 ps) reads -6 ps plus the front end's
+       rise-against-fall delay in both chop states, because that delay arises ahead of the chop. At 2.1 ps
+       systematic plus 3 sigma of 1 ps it is 5.1 ps against the 3 ps of the duty row.
+     - serious
+     - None yet. The second attempt holds the systematic part to 0.6 to 2.1 ps; the per-phase part is the pair's
+       offset, which an input chop would cancel (failure note ``mon_tap-input-chop``).
+     - ``monitor_front`` rows monitor_front_rise_fall_spread and monitor_front_rise_fall_common; ``monitor`` rows
+       monitor_duty_chop0 and monitor_duty_chop1
+   * - X3
+     - The front-end pair's offset, 0.43 to 0.55 ps sigma a phase after the attenuator, is not chopped and is not
+       removed by the mean of four, so a quarter reading carries 1.8 to 2.3 ps at 3 sigma against the 2 ps row.
+     - serious
+     - None yet: the input chop of X2.
+     - ``monitor_front`` row monitor_front_phase_specific
+   * - X4
+     - At ss one -2.5 ps conversion ended with count0 at 1.12 V and neither done nor over: the end decision takes
+       about 640 ps from the fast edge, more than the counter's 584 ps, and cut a count pulse short.
+     - serious
+     - The end decision passes a flop clocked on the slow clock's fall, and the count moves on its rise, so the count gate changes only while it is shut. No conversion was missed over 8 samples at tt, ss and ff, and 4 at ss, -40 C.
+     - ``monitor_digitizer`` row digitizer_missed; ``monitor`` row monitor_missed
+   * - X5
+     - The front end's comparator stages carry 1 mA in 1.8 kOhm and 2 mA in 1.1 kOhm, more drop than 1.71 V
+       allows, so their delay at ss, 125 C reaches the lane period and sets the 2.1 ps systematic
+       rise-against-fall part there.
+     - serious
+     - None yet. Each stage's current times load is to be held near 0.5 V, as in the preamplifier.
+     - ``monitor_front`` row monitor_front_rise_fall_common at ss
+   * - X6
+     - The attenuator's ratio term (0.16 ps sigma) alone is over K1's 0.15 ps share, so even a chopped pair leaves
+       0.50 ps at 3 sigma.
+     - minor
+     - None yet: the attenuator resistors need four times the area.
+     - ``monitor_front`` row monitor_front_phase_specific
+   * - X7
+     - The front end's arithmetic took A_VT over the square root of one device's area for the pair, the
+       amplifier's over the pair (a factor of root 2), which moves the front-end estimate to 0.57 to 0.76 ps.
+     - minor
+     - The pair's offset is taken as A_VT times root 2 over the root of one device's area from here on; the
+       simulated spread over the 8 samples is what the rows judge.
+     - ``monitor_front`` rows
+   * - X8
+     - The amplifier holds gain over plus and minus 25 ps, while the digitizer's full scale is 26.8 to 39 ps at
+       the amplifier's input, so inputs between read low with no over.
+     - minor
+     - None yet.
+     - ``monitor`` rows monitor_over_range_high and monitor_over_range_low
+   * - X9
+     - The digitizer bench's LSB divided the step by 5, not by the measured gain: 0.304 ps at ss with 4.83.
+     - minor
+     - None yet: the bench divides by the nominal 5; the whole-monitor bench reads the gain itself.
+     - ``monitor_digitizer`` row digitizer_lsb; ``monitor`` figure ``monitor.lsb_ps``
+   * - X10
+     - A reading at full scale in one chop state and inside the range in the other gives (r0 - r1)/2 about 0.9 ps
+       short, and the mean of four spreads that over the other readings with no flag.
+     - minor
+     - The calibration's U3 rules take such a reading as over range with its sign; the logic is the next part of
+       the work.
+     - logic bench case with a reading over range in one chop state (not built yet)
+   * - X11
+     - How the chop states are combined was not stated, and a plain mean of signed readings gives the offset.
+     - minor
+     - A reading is (r0 - r1)/2 of signed counts, as the ``monitor`` bench and the plan take it.
+     - ``monitor`` bench readings
+   * - X12
+     - Rise-to-fall readings nulled against their own mean cannot see a duty error shared by all four phases.
+     - minor
+     - They are nulled against the rise-to-rise mean of the same chop state.
+     - ``monitor`` rows monitor_duty_chop0 and monitor_duty_chop1
+   * - X13
+     - The gain read by one delay step reads 0 or 1 count bypassed and 3 or 4 amplified, so the gain comes out as 3,
+       4 or undefined.
+     - minor
+     - The monitor bench reads the gain over a span of delay codes, not one step.
+     - ``monitor`` figure ``monitor.gain``
+   * - X14
+     - mon_dly's code 63 selects 63 units and code 64 selects 56, so the delay falls by 5 to 7 ps there and a dither
+       of one code moves +1 and -7 units.
+     - minor
+     - None yet: the calibration's search must know the coarse bit, or the codes must be remapped.
+     - ``monitor_amplifier`` figures for codes 63 and 64
+   * - X15
+     - The offset null has no place in the logic yet, and a trim left at code 0 is 12.8 to 28.8 ps off, beyond the
+       full scale at ff.
+     - minor
+     - The benches reset the trim to code 32 and search the null first (U1); the logic is the next part of the
+       work.
+     - ``monitor_amplifier`` rows amp_residue and amp_trim_step
+   * - X16
+     - The parts benches take about 70 CPU minutes over the three corners, and the monitor holds 792 devices against
+       about 450, drawing 49 mA while it converts.
+     - minor
+     - None yet, and listed as cpu-budget. Most of it is the two saturating conversions, 128 slow periods each on about 800 devices.
+     - the CPU table that CI prints; ``monitor`` row monitor_devices
+   * - X17
+     - The ring dividers divide by 16, 198 to 245 MHz against the 78.125 MHz logic clock, which needs about 128.
+     - minor
+     - None yet.
+     - none yet
+   * - X18
+     - The front end's results at ss, -40 C were not in the design when it was read, so the falling stop edge there
+       could not be checked.
+     - minor
+     - The second attempt gives every edge at ss, -40 C in every sample (phase-specific 1.18 to 4.70 ps).
+     - ``signoff sim signoff/proquad.toml monitor_front --corner ss --at temp=-40 --samples 8``, while designing
+   * - X19
+     - The amplifier and digitizer were not run at the crossings (ss cold, ff hot at low supply).
+     - minor
+     - None yet.
+     - ``make crossings``, not run on the third build
+
+The earlier monitor findings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review of the drawn quad, the second monitor and the calibration found these cases in the monitor. Their fixes
+are the third build's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - The start and stop comparators swapped roles between rise-to-rise and rise-to-fall readings and the chop
+       acted after the taps, so the equal-duty case read 23.9, 39.9 and 5.9 ps off at tt, ss and ff.
+     - serious
+     - Fixed start and stop lines, pol by a crossing switch behind each preamplifier, and one inversion behind
+       each comparator set by the chop (K2, K3). The rise-against-fall rows of the front end still miss by the
+       pair's offset.
+     - ``monitor_front`` rows monitor_front_rise_fall_spread and monitor_front_rise_fall_common; ``monitor`` rows
+       monitor_duty_chop0 and monitor_duty_chop1
+   * - E2
+     - Each phase had its own four-stage buffer of small devices, about 1.8 ps at 3 sigma by arithmetic and 16 to
+       41 ps of spread across selections.
+     - serious
+     - One preamplifier per phase behind an attenuator (K1). Its phase-specific part is still 0.6 to 7 ps, set by
+       the pair's offset times the attenuation.
+     - ``monitor_front`` row monitor_front_phase_specific over 8 samples at tt, ss and ff
+   * - E3
+     - The amplifier's offset under mismatch (37, 63 and 22 ps sigma at its output) was larger than the
+       digitizer's window, and the delay code acted before the chop.
+     - serious
+     - A 6-bit offset trim after the chop exchange, nulled first on the sign with zero = 1 (K4, U1). Offset sigma
+       is now 1.7, 2.7 and 1.1 ps at the input, the reach 16.1, 25.3 and 10.5 ps, the residue 0.9 ps or less.
+     - ``monitor_amplifier`` rows amp_residue, amp_trim_step and amp_trim_reach at tt, ss and ff
+   * - E4
+     - The vernier step (1.1 ps) was 0.7 sigma of the rings' period mismatch, so in 3 of 8 samples the fast ring
+       was slower and conversions never ended.
+     - serious
+     - Rings of 112/224 um at 0.25 um, the step at about 5 sigma of its mismatch at every corner (K6).
+     - ``monitor_digitizer`` rows digitizer_step_positive and digitizer_step_mismatch
+   * - E5
+     - The coincidence detector told lead from lag only within half a slow period and over-range had one side, so
+       negative inputs wrapped and over_neg read 0.
+     - serious
+     - An arbiter for the sign, magnitude only in the vernier, coincidence over a whole slow period, and a
+       saturating 7-bit count with over (K6). At ss the step's spread still keeps plus and minus 40 ps from
+       saturating in some samples.
+     - ``monitor_digitizer`` rows digitizer_over_positive, digitizer_over_negative and digitizer_sign_errors;
+       ``monitor`` rows monitor_over_range_high and monitor_over_range_low
+   * - P2
+     - With every transition inverted after the preamplifiers in chop state 1, the amplifier saw falling edges
+       with another offset, so one null could not serve both states.
+     - serious
+     - The restoring inversion behind each comparator gives the delay and amplifier rising edges in both states,
+       and the trim sits after the exchange, so one null serves both; its step is 0.38 to 0.91 ps.
+     - ``monitor_amplifier`` rows amp_residue and amp_trim_step at tt, ss and ff
+   * - P5
+     - The monitor bench's saturating conversions and sixteen readings were estimated at 6.6 to 9.2 CPU minutes a
+       corner against 5, and the budgets lacked the lane-load change and a scaled rise-against-fall term.
+     - minor
+     - Over-range in one chop state each and readings of about 10 counts. The third build's 802 devices still put
+       the bench at about 25 CPU minutes a corner (listed as cpu-budget). The lane-load change is its own row and
+       holds at 0.05 ps or less.
+     - the CPU table that CI prints; ``monitor_front`` row monitor_front_load_change
+
 Plan changes
 ------------
 
@@ -733,3 +1102,12 @@ Each change below was forced by a measured figure, or by a case above, and names
   clock input, as its drawn copy in the quad shows (L1).
 - The reference spur is computed with the oscillator gain taken as the plan's 105 MHz/V plus 25 % (131 MHz/V), an
   upper bound, because the pfdcp bench does not search the bands for the lock point.
+- The band search counts bits 3 and 2 over 256 reference cycles, not 128, and counts the last trial and its
+  neighbour back to back over 1024 cycles each, keeping the slower band when their joint count is above target.
+  Separate 1024-cycle counts left 38.6 mV of the 50 mV warm search margin at ss, and a trial misjudged on a
+  128-cycle count (up to 39 MHz) ends the search on the wrong band, which the neighbour check cannot mend. Cold
+  start takes 22.5 us against the budget's 21.5 (``warm`` and ``model`` benches, signoff sim while designing).
+- The monitor holds 815 devices against about 450 (mon_tap 297, mon_ta 95, mon_dly 32, mon_vro 391), and mon_tap
+  puts a compensated attenuator of a fifth ahead of each preamplifier, which the plan does not have, because an
+  nfet pair driven from the full lane swing made the falling edge 20 to 74 ps later than the rising one (front-end
+  failure notes).
