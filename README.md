@@ -195,15 +195,33 @@ free with its input held at the hot fast crossings, and mon_tap gives no stop ed
 None of these is mended yet, and each is listed in `signoff/pending`.
 
 The logic's bench (`tb/`) closes its loops around the loop model, with the monitor modelled as a reading of the
-plant's spacing and duty with noise. Its 16 cases are in `tests/cases/logic/`: cold start on the tt, ss and ff band
-tables with 5.0 GHz at a band edge and mid-band, vctrl pinned at a rail, feedback 3 ns early after lock, done never
+plant's spacing and duty with noise. Its 17 cases are in `tests/cases/logic/`: cold start on the tt, ss and ff band
+tables with 5.0 GHz at a band edge and mid-band, 5.0 GHz between two bands closer than one 256-cycle count, vctrl
+pinned at a rail, feedback 3 ns early after lock, done never
 arriving or arriving late, a skew beyond the trim range (calibration cannot succeed), a large but trimmable duty
 error, and reset and loss of reference during calibration.
 
-The monitor has been rebuilt to the plan's monitor requirements, and it does not read correctly yet. Its pairing of
-start and stop edges holds at tt and ff over 128 re-arms, and its idle current is leakage only, but small positive
-inputs end at once with over-range, negative inputs wrap, the falling-edge path is 22 to 41 ps slower than the
-rising one, and it holds 590 devices against 450. Its rows stand in `signoff/pending` with their figures.
+## Monitor
+
+The monitor was rebuilt a third time to its error budget. Each lane reaches its own lvt preamplifier through a
+compensated attenuator of a fifth, against one reference, and a differential crossing switch behind each
+preamplifier takes the chop on the start side and pol XOR chop on the stop side, so the start line always carries
+the edge that opens the interval. Differential multiplexers, one comparator on each line and one inversion set by
+the chop bring both lines to mon_dly as rising edges in both chop states. mon_ta is a dynamic two-stage time
+amplifier with a gain of 4.7 to 4.9 set by a ratio of like current sources, its inputs exchanged by the chop, a
+6-bit offset trim after the exchange and a zero input for the offset null. mon_vro decides the sign with an arbiter,
+sends the earlier edge to the slow ring, and counts slow periods until the fast ring catches up, saturating at 127
+with over raised. A reading is (r0 - r1)/2 of the signed counts in the two chop states.
+
+Each part is proven alone over the 8 fixed-seed mismatch samples at tt, ss and ff before it is joined, in the benches
+`monitor_front`, `monitor_amplifier` and `monitor_digitizer` (one script, `benches/monitor_parts.py`). The delay and
+amplifier meet every row of their own. The digitizer meets its rows at tt and ff, and at ss plus and minus 40 ps do
+not saturate in every sample. The front end gives every edge at every corner and keeps the lanes' load the same with
+the monitor on and off, but its phase-specific and rise-against-fall rows miss by the preamplifier pair's offset,
+which the attenuator refers to the lane five times larger. The joined monitor holds 815 devices against 450 and
+costs about 25 CPU minutes a corner to bench. The design, its parts' figures and its review are in
+`doc/design_review.rst`, and every unmet row stands in `signoff/pending`. The calibration logic does not drive the
+new trim, zero and sign ports yet, so the benches drive them.
 
 ## Sign-off
 
@@ -226,7 +244,7 @@ correction share was 1.08, 0.54 and 1.12 at tt, ss and ff, and power 54.19 mW.
 
 | command | what it does |
 |---|---|
-| `make loop` | the settling run and the ten-cycle transistor run at tt, printing their figures (`CORNER=ss` or `CORNER=ff` for the others) |
+| `make loop` | the settling run and the ten-cycle transistor run at tt, printing their figures and failing on a missed lock or model-agreement row (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make test` | what CI runs: the unit tests, the quad's layout and extraction, then `signoff run signoff/proquad.toml` and `signoff run signoff/quad.toml` whole, then the open items |
 | `make layout` | the quad drawn by its Magic script, extracted, and checked by signoff (DRC, LVS, extraction) |
 | `make bench BLOCK=quad SEEDS=mc` | the quad mismatch bench over its 8 fixed-seed samples at one corner (`CORNER=tt` by default) |
@@ -248,7 +266,7 @@ fc1eea0 rewrote `doc/datasheet.md` and the plots byte for byte. `make loop` (tt)
 (settling 5.39 ps, ten-cycle correction share 1.08), and `make flow` gave
 the CI run's slack and violations (837 CPU s). `make test` is the CI run.
 
-CI (`.ci/run`) installs what it uses and calls `make test`. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
+CI (`.ci/run`) installs what it uses and calls `make test` through `tools/cpu_report.py`, which prints each bench's CPU, the total and the machine's core count. It needs ngspice, the SKY130 PDK under `$PDK_ROOT`, `signoff`,
 Magic, Verilator, Icarus Verilog and a C++ compiler, OpenROAD-flow-scripts under `$FLOW_HOME` (with openroad and
 Yosys), Python 3 with numpy and pytest, and GNU make. The layout plot
 needs `$PYTHON_EXE` with its klayout module. The plot scripts also
