@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.report import cpu_seconds  # noqa: E402
-from measure.spice import FAILURE, Corner, SimulationError  # noqa: E402
+from measure.spice import FAILURE, Corner, SimulationError, count_devices  # noqa: E402
 from measure.waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FREQUENCY = 2.5e9
@@ -250,44 +250,6 @@ def settled(times, values, level, since):
         return False
     return len(crossings(times[tail], values[tail], level, "rise")) + len(
         crossings(times[tail], values[tail], level, "fall")) == 0
-
-
-# NETLIST
-
-def count_devices(text, cells):
-    """Devices (MOSFETs, resistors, capacitors) inside the named subcircuits, through the subcircuits that
-    they instantiate."""
-    bodies, current = {}, None
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
-        elif head == ".ends":
-            current = None
-        elif current is not None and not line.startswith("+"):
-            bodies[current].append(words)
-
-    def devices(cell, depth=0):
-        if cell not in bodies:
-            raise MeasureError(f"subcircuit {cell} is not in the netlist")
-        if depth > 10:
-            raise MeasureError(f"subcircuit {cell} nests too deep")
-        total = 0
-        for words in bodies[cell]:
-            kind = words[0][0].lower()
-            if kind == "x":
-                model = next((word.lower() for word in reversed(words[1:]) if "=" not in word), "")
-                total += devices(model, depth + 1) if model in bodies else 1
-            elif kind in "mrc":
-                total += 1
-        return total
-
-    return sum(devices(cell.lower()) for cell in cells)
 
 
 # SOURCES

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.spice import SimulationError
+from measure.spice import SimulationError, count_devices
 from measure.waveform import MeasureError, crossings, read_wrdata
 
 GAIN = 5.0                      # nominal gain of the time amplifier ahead of mon_vro
@@ -141,43 +141,6 @@ def saturated(result, positive):
     return int(result["over"] == 1 and result["count"] == 127 and result["sign"] == int(positive))
 
 
-def count_devices(text, cell):
-    """MOSFETs, resistors and capacitors in a subcircuit, through the subcircuits it instantiates."""
-    bodies, current = {}, None
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith(("*", "+")):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
-        elif head == ".ends":
-            current = None
-        elif current is not None:
-            bodies[current].append(words)
-
-    def devices(name, depth):
-        if name not in bodies:
-            raise MeasureError(f"subcircuit {name} is not in the netlist")
-        if depth > 10:
-            raise MeasureError(f"subcircuit {name} nests too deep")
-        total = 0
-        for words in bodies[name]:
-            kind = words[0][0].lower()
-            if kind == "x":
-                model = next(word.lower() for word in reversed(words[1:]) if "=" not in word)
-                total += devices(model, depth + 1) if model in bodies else 1
-            elif kind in "mrc":
-                total += 1
-        return total
-
-    return devices(cell.lower(), 0)
-
-
-# RUN
-
 def control(vdd, inputs):
     probes = "v(in_start_b) v(in_stop_b) v(sign) " + " ".join(f"v({p})" for p in COUNT_PORTS) + " v(over) v(done)"
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -244,5 +207,5 @@ def measure(corner, ports=PORTS, inputs=INPUTS_PS):
         figures["over_pos"] = saturated(results[OVER_PS], True)
     if -OVER_PS in results:
         figures["over_neg"] = saturated(results[-OVER_PS], False)
-    figures["devices"] = count_devices(corner.netlist.read_text(), "mon_vro")
+    figures["devices"] = count_devices(corner.netlist.read_text(), ["mon_vro"])
     return figures

@@ -467,15 +467,17 @@ benches and in the quad mismatch bench, whose method is given first.
 
 The ``quad`` bench runs once for each of the 8 fixed-seed mismatch samples at each corner. One transient of the
 extracted quad, with its lane loads, div2 and tspc8 on ``ical`` and ``icalb`` and mon_tap on its outputs, reads
-every phase's edges at mid codes under each of the eight tap selections, the delays from each phase to the start
-and stop lines, and each phase's rising and falling edge at skew and duty codes 0, 16, 48 and 63. Short runs of
-mon_ta (8 points over plus and minus 40 ps in each chop state, and bypass), of mon_vro's rings (both periods and
-the lead) and of mon_dly (10 codes) give the sample's monitor parts. Readings between these runs are interpolated
-piecewise-linearly in the code tables, and a count is formed as 127 less the whole steps from the vernier's lead,
-clamped at 0 and 127 with over raised, plus 0.28 ps rms of noise at the amplifier's input (Q5). spacing_cal runs in
-Verilator on those counts, and the transient then resumes at the codes that it reached, so the row figures come
-from transistors alone. The composed reading carries what the measured tables carry. It leaves out the digitizer
-faults of the monitor's own rows (early over-range, the detector's wrap).
+every phase's edges at mid codes under each of the eight tap selections in both chop states, the delays from each
+phase to the start and stop lines, and each phase's rising and falling edge at skew and duty codes 0, 16, 48 and 63.
+On the third monitor build, a short run of mon_dly and mon_ta first searches the amplifier's offset trim on the
+sample's own amplifier with zero = 1, as the calibration will, and then measures its transfer in each chop state at
+the reached code, and a run of mon_vro gives the ring periods and one conversion each way round. Readings between
+these runs are interpolated piecewise-linearly in the code tables, and tb/mon_sample.sv forms the sign and the
+7-bit magnitude, saturating with over, plus 0.28 ps rms of noise at the amplifier's input (Q5). Until the
+calibration logic reads sign and magnitude itself, one function there turns them into the single count that
+spacing_cal takes today. spacing_cal runs in Verilator on those readings, and the transient then resumes at the codes
+that it reached, so the row figures come from transistors alone. The composed reading carries what the measured
+tables carry.
 
 .. list-table::
    :header-rows: 1

@@ -180,3 +180,39 @@ class Corner:
             return read_wrdata(self.folder / output), text
         except MeasureError as error:
             raise SimulationError(f"ngspice run {name} wrote no usable waveform: {error}") from None
+
+
+def count_devices(text, cells):
+    """Devices (MOSFETs, resistors, capacitors) inside the named subcircuits, through the subcircuits that
+    they instantiate."""
+    bodies, current = {}, None
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and not line.startswith("+"):
+            bodies[current].append(words)
+
+    def devices(cell, depth=0):
+        if cell not in bodies:
+            raise MeasureError(f"subcircuit {cell} is not in the netlist")
+        if depth > 10:
+            raise MeasureError(f"subcircuit {cell} nests too deep")
+        total = 0
+        for words in bodies[cell]:
+            kind = words[0][0].lower()
+            if kind == "x":
+                model = next((word.lower() for word in reversed(words[1:]) if "=" not in word), "")
+                total += devices(model, depth + 1) if model in bodies else 1
+            elif kind in "mrc":
+                total += 1
+        return total
+
+    return sum(devices(cell.lower()) for cell in cells)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import monitor, pairing
+from measure.spice import count_devices
 from measure.waveform import MeasureError
 
 
@@ -395,13 +396,13 @@ xm1 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 def test_device_count_follows_subcircuits():
     # two devices, a capacitor and two flip-flops of two devices
-    assert monitor.count_devices(NETLIST, ["mon_tap"]) == 7
-    assert monitor.count_devices(NETLIST, ["mon_tap", "other"]) == 8
+    assert count_devices(NETLIST, ["mon_tap"]) == 7
+    assert count_devices(NETLIST, ["mon_tap", "other"]) == 8
 
 
 def test_device_count_of_a_missing_cell_fails():
     with pytest.raises(MeasureError):
-        monitor.count_devices(NETLIST, ["mon_vro"])
+        count_devices(NETLIST, ["mon_vro"])
 
 
 # PAIRING CHECK

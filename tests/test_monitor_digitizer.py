@@ -3,6 +3,7 @@ import pytest
 
 from benches import monitor_digitizer as digitizer
 from measure.waveform import MeasureError
+from measure.spice import count_devices
 
 VDD = 1.8
 
@@ -128,13 +129,13 @@ xp a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 
 def test_count_devices_through_subcircuits():
-    assert digitizer.count_devices(NETLIST, "top") == 4
-    assert digitizer.count_devices(NETLIST, "leaf") == 2
+    assert count_devices(NETLIST, ["top"]) == 4
+    assert count_devices(NETLIST, ["leaf"]) == 2
 
 
 def test_count_devices_of_a_missing_cell_fails():
     with pytest.raises(MeasureError):
-        digitizer.count_devices(NETLIST, "mon_vro")
+        count_devices(NETLIST, ["mon_vro"])
 
 
 def test_deck_joins_the_ports_in_order():
