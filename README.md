@@ -223,6 +223,11 @@ costs about 25 CPU minutes a corner to bench. The design, its parts' figures and
 `doc/design_review.rst`, and every unmet row stands in `signoff/pending`. The calibration logic does not drive the
 new trim, zero and sign ports yet, so the benches drive them.
 
+The results table above is the second build's run. In the clean-clone CI run of commit 1f7c58c (2026-12-21 11:29
+UTC), the third build read over-range with the right sign at plus and minus 40 ps, no missed conversion, 0 of 64
+mispaired readings and idle currents of 0.05, 0.85 and 0.01 uA at tt, ss and ff, which the second build missed or
+met only in part. Its equal-duty, fall-rise, latency at ss and device-count rows still miss.
+
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command, which runs the benches at the corners of the locked
@@ -275,7 +280,7 @@ need matplotlib, which CI does not install.
 ## Benches
 
 Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.71 V, 125 C, passives high) and ff
-(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-21 03:12 UTC, on 8 cores that were also running one other bench. signoff runs the quad bench's mismatch samples at tt alone; `make bench BLOCK=quad SEEDS=mc CORNER=ss` runs them at another corner.
+(1.89 V, -40 C, passives low). CPU times are per corner. CI means the clean-clone CI run of 2026-12-21 03:12 UTC, on 8 cores that were also running one other bench, and CI2 the clean-clone CI run of commit 1f7c58c started at 11:29 UTC on 8 cores, whose figures were read from the benches it had finished when this was written. signoff runs the quad bench's mismatch samples at tt, ss and ff.
 
 | bench | what it runs | CPU tt / ss / ff | run |
 |---|---|---|---|
@@ -285,16 +290,19 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 | pfdcp | pfd, cp, lf and bias at lock with the vctrl pin: zero-charge phase offset and reference spur at three lock points, one settling and two measured cycles each | 86 s / 113 s / 95 s | CI |
 | divider | div2 into tspc8: ratio at 2.5 GHz, fb at 3.0 GHz, no edges with the input held | 46 s / 35 s / 60 s | CI (ngspice analysis time) |
 | quadconv | the drawn quad with div2 and tspc8 at the lane loads: intervals, duty, I-Q skew, codes 0, 32 and 63 of each trim, the duty margin | 46 s / 41 s / 64 s | CI (ngspice analysis time) |
-| monitor | the transistor monitor driven by the four phases: gain, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps, equal duty, idle current | 718 s / 785 s / 745 s | CI |
-| pairing | mon_tap alone on running clocks, re-armed at 16 instants over 400 ps for each of 8 selections, 100 points a phase cycle | 112 s / 110 s / 115 s | CI |
+| monitor | the third monitor driven by the four phases through converter-like drivers: the offset null and delay centring done by the bench, gain over a span of codes, LSB, four rise-to-rise and four rise-to-fall readings in both chop states, plus and minus 40 ps in one chop state each, equal duty, idle current, at 50 points a ring cycle | 1607 s / 1801 s / 2001 s | CI2 |
+| pairing | mon_tap and its retiming flip-flops alone on running clocks, re-armed at 8 instants over 400 ps for each of 8 selections with chop alternating, at two time steps | 239 s / 234 s / 272 s | CI2 |
 | power | the whole IP at tt with the monitor idle, supply averaged over one reference period from 4 ns | 115 s | CI (ngspice analysis time) |
 | model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 308 s / 193 s / 264 s | CI |
 | loop | the band search along the logic's own path and the oscillator fit on the IP's chain (8 ns holds at 50 points a cycle), then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 493 s / 508 s / 615 s | CI |
-| loop10 | the same search, a two-level fit, one pll_top reading, Newton steps on the whole IP in place, then ten reference cycles | 1061 s / 1000 s / 961 s | CI |
-| logic | the Verilator logic bench (16 cases) and the Icarus reset test | 142 s | CI |
+| loop10 | the same search, a two-level fit on the band step's gain, pll_top readings in place, the whole IP in place from pll_top's settled coupling nodes until both reference cycles before the step read within 19.5 ppm, then ten reference cycles | 1483 s / 1394 s / about 2400 s | CI2 (tt, ss), `make loop CORNER=ff` (ff, stopped by the old 40-minute limit) |
+| logic | the Verilator logic bench (17 cases) and the Icarus reset test | 142 s | CI |
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 1 s / 2 s | CI (ngspice analysis time) |
-| quad | for each of 8 fixed-seed mismatch samples at tt: the drawn quad with mon_tap (settling, eight tap selections, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_ta, mon_vro and mon_dly runs, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 66 to 77 s a sample, 576 s for 8 | CI |
+| quad | for each of 8 fixed-seed mismatch samples at tt, ss and ff: the drawn quad with mon_tap (settling, eight tap selections in both chop states, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_dly and mon_ta runs with the offset null, a mon_vro run, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 182 to 211 s a sample | CI2 |
 | warm | the oscillator chain searched along the logic's path at -40 C, then that band held at 27 and 125 C, a three-level curve at each temperature | 152 s / 140 s / 179 s | CI |
+| monitor_front | mon_tap alone through four converter-like drivers into 200 fF, the 16 combinations of selection, pol and chop in one transient, then the lanes with en low, per mismatch sample | 30 to 48 s a sample | CI2 |
+| monitor_amplifier | mon_dly and mon_ta in one ngspice session a sample: delay codes, the offset null on the output sign with zero = 1, the trim step, gain over plus and minus 25 ps and bypass | 10 to 14 s a sample | CI2 |
+| monitor_digitizer | mon_vro alone: idle current, both ring periods, and conversions of +1.2, +6, -2.5, -10 and plus and minus 40 ps at the amplifier's input, per mismatch sample | 96 to 144 s a sample | CI2 |
 | flow | the logic through the stock OpenROAD flow, routed, then one timing session for each corner | 824 s, no corner | CI |
 
 The three faults (`cp_rcp_half_length`, `lf_r1_short`, `logic_band_farther`) were caught in the same run, in 443 s on
