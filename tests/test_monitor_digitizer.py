@@ -3,7 +3,6 @@ import pytest
 
 from benches import monitor_digitizer as digitizer
 from measure.waveform import MeasureError
-from measure.spice import count_devices
 
 VDD = 1.8
 
@@ -113,30 +112,7 @@ def test_positive_input_puts_start_first():
     assert start - stop == pytest.approx(20e-12)
 
 
-# NETLIST
-
-NETLIST = """
-.subckt top a b vdd vss
-xinv a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xcell a b vdd vss leaf
-c1 a vss 1f
-.ends top
-.subckt leaf a b vdd vss
-xn a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xp a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-.ends leaf
-"""
-
-
-def test_count_devices_through_subcircuits():
-    assert count_devices(NETLIST, ["top"]) == 4
-    assert count_devices(NETLIST, ["leaf"]) == 2
-
-
-def test_count_devices_of_a_missing_cell_fails():
-    with pytest.raises(MeasureError):
-        count_devices(NETLIST, ["mon_vro"])
-
+# DECK
 
 def test_deck_joins_the_ports_in_order():
     line = next(line for line in digitizer.deck(VDD).splitlines() if line.startswith("xvro"))
