@@ -295,7 +295,7 @@ Each bench runs at every corner that a row asks of it: tt (1.80 V, 27 C), ss (1.
 | power | the whole IP at tt with the monitor idle, supply averaged over one reference period from 4 ns | 115 s | CI (ngspice analysis time) |
 | model | pump, pfd, filter, band table (8 ns hold), curve at 50 points a cycle and divider runs, the Verilator model, cold start with the RTL, and at tt the noise budget | 308 s / 193 s / 264 s | CI |
 | loop | the band search along the logic's own path and the oscillator fit on the IP's chain (8 ns holds at 50 points a cycle), then the settling run (transistor pfd, cp, lf and bias with the fitted behavioural oscillator, 0.25 ns step, 3 us at 200 points a reference cycle) and the model comparison | 493 s / 508 s / 615 s | CI |
-| loop10 | the same search, a two-level fit on the band step's gain, pll_top readings in place, the whole IP in place from pll_top's settled coupling nodes until both reference cycles before the step read within 19.5 ppm, then ten reference cycles | 1483 s / 1394 s / about 2400 s | CI2 (tt, ss), `make loop CORNER=ff` (ff, stopped by the old 40-minute limit) |
+| loop10 | the same search, a two-level fit on the band step's gain, pll_top readings in place, the whole IP in place from pll_top's settled coupling nodes until both reference cycles before the step read within 19.5 ppm, then ten reference cycles | 1483 s / 1394 s / 2243 s | CI2 |
 | logic | the Verilator logic bench (17 cases) and the Icarus reset test | 142 s | CI |
 | behavioural | the behavioural loop: ideal pfd and pump, the kit's filter, behavioural oscillator and dividers | 1 s / 1 s / 2 s | CI (ngspice analysis time) |
 | quad | for each of 8 fixed-seed mismatch samples at tt, ss and ff: the drawn quad with mon_tap (settling, eight tap selections in both chop states, code windows 0, 16, 48 and 63 of each trim), the sample's own mon_dly and mon_ta runs with the offset null, a mon_vro run, spacing_cal in Verilator on the composed readings, then the quad at the reached codes | 182 to 211 s a sample | CI2 |
