@@ -13,10 +13,6 @@ FIGURE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-class ReportError(RuntimeError):
-    pass
-
-
 def bench_of(log, runs):
     """(configuration, bench, corner) of a bench log below runs/CONFIG/spec/BENCH/CORNER/, or None."""
     parts = log.relative_to(runs).parts
@@ -26,10 +22,12 @@ def bench_of(log, runs):
 
 
 def bench_seconds(runs):
-    """CPU seconds by (configuration, bench), summed over corners and samples, and how each was read: a command
-    bench's own cpu_s, or ngspice's analysis time for a plain deck. A log with neither is an error."""
+    """CPU seconds by (configuration, bench), summed over corners and samples, how each was read (a command
+    bench's own cpu_s, or ngspice's analysis time for a plain deck), and the logs that hold neither, because their
+    run did not finish."""
     found = defaultdict(float)
     kinds = {}
+    missing = []
     for log in sorted(Path(runs).glob("*/spec/*/*/*.log")):
         where = bench_of(log, Path(runs))
         if where is None or log.name not in ("command.log", "run.log"):
@@ -38,10 +36,11 @@ def bench_seconds(runs):
         pattern, kind = (FIGURE, "cpu_s") if log.name == "command.log" else (ANALYSIS, "ngspice analysis time")
         values = pattern.findall(text)
         if not values:
-            raise ReportError(f"{log}: no {kind} line")
+            missing.append(f"{log.relative_to(runs)} (no {kind} line)")
+            continue
         found[where[:2]] += float(values[-1])
         kinds[where[:2]] = kind
-    return found, kinds
+    return found, kinds, missing
 
 
 def table(found, kinds):
@@ -62,9 +61,13 @@ def main(argv):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = usage.ru_utime + usage.ru_stime
     print("\nCPU by bench (signoff's spec runs; faults and layout checks are in the total only):")
+    # A run that did not finish is signoff's to judge; here it is named, and its CPU is in the total alone.
     try:
-        print(table(*bench_seconds(runs)))
-    except (ReportError, OSError) as problem:
+        found, kinds, missing = bench_seconds(runs)
+        print(table(found, kinds))
+        for log in missing:
+            print(f"not counted by bench: {log}")
+    except OSError as problem:
         print(f"cpu report: {problem}", file=sys.stderr)
         status = status or 1
     print(f"Total CPU of '{' '.join(command)}': {total / 60:.1f} min in {wall / 60:.1f} min of wall time on {os.cpu_count()} cores "
