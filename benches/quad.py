@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.report import cpu_seconds  # noqa: E402
-from measure.spice import FAILURE, Corner, SimulationError  # noqa: E402
+from measure.spice import Corner, Session, SimulationError  # noqa: E402
 from measure.waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 400e-12
@@ -611,48 +611,6 @@ def bisect_trim(vote, low, high, vote_low, vote_high):
     return low, True
 
 
-class Interactive:
-    """ngspice reading commands from a pipe, so that one transient can pause for the bench and resume."""
-
-    def __init__(self, folder, deck, name):
-        self.folder, self.name, self.marks = folder, name, 0
-        self.log = open(folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    def send(self, *commands):
-        self.marks += 1
-        mark = f"quad_bench_mark_{self.marks}"
-        self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip().endswith(mark) and not line.lstrip().startswith("ngspice"):
-                break
-            text.append(line)
-        else:
-            raise SimulationError(f"ngspice ended in the {self.name} run; see {self.name}.log")
-        self.log.flush()
-        found = FAILURE.search("".join(text))
-        if found:
-            raise SimulationError(f"the {self.name} run failed ({found.group(0).strip()}); see {self.name}.log")
-        return "".join(text)
-
-    def waves(self, output, probes):
-        (self.folder / output).unlink(missing_ok=True)
-        self.send(f"wrdata {output} {' '.join(probes)}")
-        return read_wrdata(self.folder / output)
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
-        return self.process.returncode
-
-
 def slot_differences(waves, vdd, slots, timing):
     """out2 less out1 in each of the given slots."""
     out1, out2 = part_edges(waves, "v(amp_out1)", vdd), part_edges(waves, "v(amp_out2)", vdd)
@@ -671,9 +629,8 @@ def run_parts(corner, timing):
     body, stop = parts_deck(vdd, timing)
     lines = ["* parts", f'.include "{corner.header}"', f'.include "{corner.netlist}"', body,
              ".options method=trap", ".end"]
-    (folder / "parts.sp").write_text("\n".join(lines) + "\n")
     before = children_cpu()
-    spice = Interactive(folder, "parts.sp", "parts")
+    spice = Session(folder, "parts", lines)
     trials, pair = {}, [0]
 
     def run_pair(code):
@@ -1028,8 +985,7 @@ def quad_run_deck(corner, timing):
     segments, levels = quad_schedule(timing)
     lines = ["* quad", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              quad_deck(corner.vdd, segments, levels, final_stop(timing)), ".options method=trap klu", ".end"]
-    (corner.folder / "quad.sp").write_text("\n".join(lines) + "\n")
-    return "quad.sp"
+    return lines
 
 
 def final_offsets(vdd, skew, duty):
@@ -1123,7 +1079,7 @@ def measure(corner, figures):
 
     # quad and taps at mid codes and through the table codes
     spent = children_cpu()
-    spice = Interactive(folder, quad_run_deck(corner, timing), "quad")
+    spice = Session(folder, "quad", quad_run_deck(corner, timing))
     try:
         spice.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                    f"stop when time > {pause_time(timing):.6g}",
