@@ -142,6 +142,14 @@ def test_ports_come_from_both_tops():
     assert table_line("\n".join(logic), "mon_count[6:0]")[1] == "in"
 
 
+def test_each_top_describes_the_count_as_it_is_read():
+    analog, names = datasheet.analog_ports(datasheet.ROOT / "spice/proquad.sp")
+    logic, _ = datasheet.logic_ports(datasheet.ROOT / "rtl/proquad_ctl.sv")
+    assert {"mon_zero", "mon_trim", "mon_sign"} <= names
+    assert "magnitude" in table_line("\n".join(analog), "mon_count[6:0]")[2]
+    assert "64 for no time difference" in table_line("\n".join(logic), "mon_count[6:0]")[2]
+
+
 def test_registers_keep_every_address():
     table = "\n".join(datasheet.registers(datasheet.ROOT / "doc/registers.rst"))
     assert table_line(table, "0x00")[1:3] == ["control", "rw"]

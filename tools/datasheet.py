@@ -101,6 +101,12 @@ PORTS = {
     "cal_done": "calibration finished",
     "cal_fail": "a reading still over range after the last calibration pass, or no done from the monitor",
 }
+# spacing_cal still reads one count that rises with the interval, 64 at no difference, as the second digitizer
+# gave it, so the logic top keeps that description of these two ports until the calibration logic reads mon_sign.
+LOGIC_PORTS = {
+    "mon_count": "conversion count, 64 for no time difference left",
+    "mon_over": "count saturated at 0 or 127",
+}
 ANALOG_OUTPUTS = {"clk_i", "clk_q", "clk_ib", "clk_qb", "phase_slip", "vc_low", "vc_high", "fb", "mon_count",
                   "mon_over", "mon_sign", "mon_done", "mon_slow_div", "mon_fast_div"}
 SUPPLIES = {"vdda", "vssa"}
@@ -367,7 +373,9 @@ def jitter_table(folder):
 
 
 # PORTS AND REGISTERS
-def describe(name, comment=""):
+def describe(name, comment="", own=None):
+    if own and name in own:
+        return own[name]
     if name in PORTS:
         return PORTS[name]
     if comment:
@@ -411,7 +419,7 @@ def logic_ports(path):
         for port in ports:
             names.add(port)
             table.append(f"| {port}{width or ''} | {DIRECTIONS[direction]} | "
-                         f"{describe(port, comment if len(ports) == 1 else '')} |")
+                         f"{describe(port, comment if len(ports) == 1 else '', LOGIC_PORTS)} |")
     return table, names
 
 
@@ -554,6 +562,9 @@ def document(run):
         "Every row holds at each of these corners unless it names fewer.",
         "",
         *corner_table(corners),
+        "",
+        "With ff devices at 1.71 V and 125 C, a crossing of these ranges that the table does not hold, the quad"
+        " does not divide at 5.0 GHz and the IP gives no phases, a miss listed as open.",
         "",
         "## Performance",
         "",

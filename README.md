@@ -42,7 +42,7 @@ budget in `budget/`.
 ## Results
 
 <!-- results: written by tools/results.py -->
-Figures from `signoff run signoff/proquad.toml` of 2026-12-21 03:55 UTC, verdict OPEN, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists with estimated wire loads for every other block. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`.
+Figures from `signoff run signoff/proquad.toml` of 2026-12-21 03:55 UTC, verdict OPEN, on the quad's extracted netlist (parallel fingers folded) and on schematic netlists with estimated wire loads for every other block. Each cell is the worst figure at that corner for the row's limit. A blank cell is a corner that the row does not run or a run that gave no figure. A figure marked * was printed by the bench at that corner, while the row has no value because the run at another corner gave none. A pending row is listed, with its reason, in `signoff/pending`. The cold_start cells are from `signoff sim signoff/proquad.toml model` at tt, ss and ff on commit 5d2311a (2026-12-21 22:20 UTC), with the present band search, since the run above came before its 1024-cycle windows.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Figures from `signoff run signoff/proquad.toml` of 2026-12-21 03:55 UTC, verdict
 | band_overlap | >= 0.25 band | 0.3904 | 0.3295 | 0.4137 | pass |
 | bandwidth | 1 to 3 MHz | 2.354 | 2.606 | 2.194 | pass |
 | phase_margin | >= 55 deg | 63.22 | 60.43 | 63.78 | pass |
-| cold_start | <= 25 us | 10.99 | 10.41 | 10.83 | pass |
+| cold_start | <= 25 us | 22.52 | 21.98 | 21.91 | pass |
 | jitter | <= 1.5 ps rms | 0.5559 |  |  | pass |
 | jitter_stretch | <= 1.2 ps rms | 0.5559 |  |  | not run (stretch) |
 | reference_spur | <= -40 dBc | -85.75 | -82.51 | -86.64 | pass |
@@ -189,9 +189,10 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 at 1.71 V and -40 C, ff devices at 1.71 V and 125 C, and each extreme of devices against the opposite passives
 (`make crossings`, through `crossings/crossings.toml`, which adds those four corners to the project's
 configuration). The figures and runs are in `doc/crossings.rst`. The pfd, pump, filter, spur, divider ratio and
-band coverage hold at all four. The quad stops dividing with ss devices and low passives at 125 C, and above about
-5.0 GHz with ff devices at 1.71 V and 125 C, a converter stops at duty code 63 with ss devices at -40 C, div2 runs
-free with its input held at the hot fast crossings, and mon_tap gives no stop edge on rise-to-fall readings cold.
+band coverage hold at all four. The quad stops dividing with ss devices and low passives at 125 C. With ff devices
+at 1.71 V and 125 C the quad, driven by the IP's own oscillator and vcobuf, does not divide at 5.0 GHz, so the IP
+gives no phases there. A converter stops at duty code 63 with ss devices at -40 C, div2 runs free with its input
+held at the hot fast crossings, and mon_tap gives no stop edge on rise-to-fall readings cold.
 None of these is mended yet, and each is listed in `signoff/pending`.
 
 The logic's bench (`tb/`) closes its loops around the loop model, with the monitor modelled as a reading of the
