@@ -491,7 +491,7 @@ def document(run):
     quad_report, quad_lines = lines_of("quad", quad_folder, quad_rows + quad_own, quad_corners)
     analog_table, analog_names = analog_ports(ROOT / "spice/proquad.sp")
     logic_table, logic_names = logic_ports(ROOT / "rtl/proquad_ctl.sv")
-    stale = sorted(set(PORTS) - analog_names - logic_names)
+    stale = sorted((set(PORTS) - analog_names - logic_names) | (set(LOGIC_PORTS) - logic_names))
     if stale:
         raise DatasheetError(f"tools/datasheet.py describes ports that neither top has: {', '.join(stale)}")
     checked_layout(run, quad_report)
